@@ -1,0 +1,47 @@
+# Binding figures of the L=2 SC interpolating filter (4 MS/s in, 8 MS/s out).
+# This file is the one source of the filter's limits. `brief` is the brief's
+# figure, printed beside the limit in force; a limit may change once, for a
+# written reason, by at most a factor of 2 (6 dB), never silently.
+block: interp_l2
+rows:
+  - id: image_attenuation
+    text: Image attenuation
+    unit: dB
+    min: 40
+    brief: ">= 40 dB"
+  - id: output_noise
+    text: Output integrated noise, differential
+    unit: uVrms
+    max: 250
+    brief: "<= 250 uVrms"
+  - id: thd
+    text: THD at 2 Vpp differential
+    unit: dB
+    max: -60
+    brief: "<= -60 dB"
+  - id: output_offset
+    text: Output offset, 3 sigma, with autozero
+    unit: mV
+    max: 5
+    brief: "<= 5 mV"
+  - id: supply_current
+    text: Supply current at 3.3 V
+    unit: mA
+    max: 3
+    brief: "<= 3 mA"
+  - id: area
+    text: Area
+    unit: mm2
+    max: 0.3
+    brief: "<= 0.3 mm2"
+# Stretch rows: measured and printed, gating nothing.
+stretch:
+  - id: gain_accuracy
+    text: Passband gain accuracy
+    unit: dB
+  - id: psrr
+    text: PSRR
+    unit: dB
+  - id: ota_phase_margin
+    text: OTA phase margin
+    unit: deg
