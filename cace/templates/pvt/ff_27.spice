@@ -1,0 +1,4 @@
+* PVT point ff_27: corner ff, 27 C (PDK_ROOT/PDK are expanded by ngspice from the environment)
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice ff
+.temp 27
+.csparam tbench=27

@@ -1,0 +1,4 @@
+* PVT point ss_27: corner ss, 27 C (PDK_ROOT/PDK are expanded by ngspice from the environment)
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice ss
+.temp 27
+.csparam tbench=27

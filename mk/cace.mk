@@ -1,0 +1,50 @@
+# mk/cace.mk - CACE characterisation and schematic netlist of sample_branch
+# (owner: analog verification). Included from the top Makefile, which defines BUILD.
+#
+#   make netlist-schematic            LVS netlist -> $(BUILD)/netlist/schematic/sample_branch.spice
+#   make cace-schematic [MODE=ci]     CACE on the schematic netlist
+#   make cace-pex [MODE=ci]           CACE on the magic-extracted (C) netlist of $(BUILD)/layout/sample_branch.gds
+#   make cace-rcx [MODE=ci]           same with R+C extraction
+# Results: $(BUILD)/results/sample_branch.<source>.json; runs in $(BUILD)/cace/runs/<source>.
+# A spec failure still exports, then the target fails.
+
+BUILD        ?= build
+VENV         ?= $(BUILD)/venv
+MODE         ?= full
+CACE_VERSION ?= 2.13.0
+CACE_JOBS    ?= 3
+PDK_ROOT     ?= /opt/pdk
+PDK          ?= sky130A
+LAYOUT_DIR   ?= $(BUILD)/layout
+CACE_PARAMS  ?=
+export PDK_ROOT PDK
+
+CACE_BIN := $(VENV)/bin/cace
+SCH_NETLIST := $(BUILD)/netlist/schematic/sample_branch.spice
+XSCHEM_SRC := xschem/sample_branch.sch xschem/sample_branch.sym xschem/xschemrc
+
+.PHONY: netlist-schematic cace-schematic cace-pex cace-rcx cace-venv cace-templates
+
+cace-venv: $(CACE_BIN)
+
+$(CACE_BIN):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet cace==$(CACE_VERSION)
+
+netlist-schematic: $(SCH_NETLIST)
+
+# LVS form (lvs_format of the kit symbols), top level as .subckt
+$(SCH_NETLIST): $(XSCHEM_SRC)
+	mkdir -p $(dir $@)
+	cd xschem && xschem -n -s -q -x -r --rcfile ./xschemrc \
+	  --tcl 'set top_is_subckt 1; set lvs_netlist 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) sample_branch.sch
+	@grep -q '^\.subckt sample_branch ' $@ || { echo "netlist-schematic: no .subckt in $@" >&2; exit 1; }
+
+cace-schematic cace-pex cace-rcx: cace-%: $(CACE_BIN)
+	BUILD=$(BUILD) VENV=$(VENV) CACE_JOBS=$(CACE_JOBS) LAYOUT_DIR=$(LAYOUT_DIR) \
+	  CACE_PARAMS='$(CACE_PARAMS)' scripts/cace_run.sh $* $(MODE)
+
+# regenerate the testbench templates from scripts/cace_gen_templates.py
+cace-templates:
+	python3 scripts/cace_gen_templates.py

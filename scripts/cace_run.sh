@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# Run the CACE characterisation of sample_branch on one netlist source.
+#   scripts/cace_run.sh SOURCE MODE
+#     SOURCE: schematic | pex | rcx | layout
+#     MODE:   full | ci   (ci = datasheet derived by scripts/cace_ci_datasheet.py)
+# Environment (set by mk/cace.mk): BUILD, VENV, CACE_JOBS, PDK_ROOT, PDK, LAYOUT_DIR,
+#   CACE_PARAMS (optional list of parameters to run, default all).
+# Everything generated goes below $BUILD: workspace $BUILD/cace/ws/<source>,
+# runs $BUILD/cace/runs/<source>, export $BUILD/results/sample_branch.<source>.json.
+# Exit: 0 = all rows pass; CACE's code (1 error, 2 spec fail, ...) or 1 from the export otherwise.
+set -u
+SRC=${1:?source}
+MODE=${2:-full}
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+BUILD=${BUILD:-build}
+case "$BUILD" in /*) ;; *) BUILD="$ROOT/$BUILD" ;; esac
+VENV=${VENV:-$BUILD/venv}
+case "$VENV" in /*) ;; *) VENV="$ROOT/$VENV" ;; esac
+LAYOUT_DIR=${LAYOUT_DIR:-$BUILD/layout}
+case "$LAYOUT_DIR" in /*) ;; *) LAYOUT_DIR="$ROOT/$LAYOUT_DIR" ;; esac
+CACE_JOBS=${CACE_JOBS:-3}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=${PDK:-sky130A}
+NAME=sample_branch
+WS=$BUILD/cace/ws/$SRC
+RUNS=$BUILD/cace/runs/$SRC
+OUT=$BUILD/results/$NAME.$SRC.json
+
+# fresh workspace copy (CACE writes netlists and testbench files next to its inputs)
+rm -rf "$WS"
+mkdir -p "$WS/cace" "$RUNS" "$BUILD/results"
+cp -r "$ROOT/xschem" "$WS/xschem"
+cp -r "$ROOT/cace/templates" "$ROOT/cace/scripts" "$WS/cace/"
+if [ "$MODE" = ci ]; then
+  "$VENV/bin/python" "$ROOT/scripts/cace_ci_datasheet.py" "$ROOT/cace/$NAME.yaml" "$WS/cace/$NAME.yaml" || exit 1
+else
+  cp "$ROOT/cace/$NAME.yaml" "$WS/cace/$NAME.yaml"
+fi
+# layout for pex/rcx/layout: the workspace gds dir points at the layout build
+ln -s "$LAYOUT_DIR" "$WS/gds"
+if [ "$SRC" != schematic ] && [ ! -f "$LAYOUT_DIR/$NAME.gds" ] && [ ! -f "$LAYOUT_DIR/$NAME.gds.gz" ]; then
+  echo "cace_run: no layout $LAYOUT_DIR/$NAME.gds (build the layout first)" >&2
+fi
+
+ARGS=("$WS/cace/$NAME.yaml" -s "$SRC" -j "$CACE_JOBS" --run-path "$RUNS" --no-progress-bar --no-plot --max-runs 5)
+if [ -n "${CACE_PARAMS:-}" ]; then ARGS+=(-p $CACE_PARAMS); fi
+T0=$(date +%s)
+( cd "$WS" && "$VENV/bin/cace" "${ARGS[@]}" )
+RC=$?
+echo "cace_run: CACE ($SRC, $MODE) exit $RC after $(( $(date +%s) - T0 )) s"
+"$VENV/bin/python" "$ROOT/scripts/cace_export.py" "$WS/cace/$NAME.yaml" "$RUNS" "$OUT" --source "$SRC"
+ERC=$?
+if [ $RC -ne 0 ]; then exit $RC; fi
+exit $ERC
