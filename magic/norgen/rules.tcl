@@ -1,0 +1,77 @@
+# norgen rule table: every dimension the generators use (um), one place.
+# Values are the sky130 periphery rules (or the magic-drawn equivalent where
+# magic draws a via/contact as cut + surround), rounded up where the two
+# decks (magic, KLayout) disagree.  Generators must read values only from here.
+
+namespace eval norgen {
+    variable rules [dict create \
+        grid             0.005 \
+        \
+        mv_wmin          0.42  \
+        mv_lmin          0.50  \
+        mv_wmax          100.0 \
+        mv_lmax          20.0  \
+        \
+        licon            0.17  \
+        licon_sp         0.17  \
+        diff_licon_enc   0.06  \
+        licon_gate_sp    0.06  \
+        poly_endcap      0.13  \
+        poly_diff_sp     0.08  \
+        poly_sp          0.21  \
+        poly_licon_enc   0.08  \
+        pc_diff_sp       0.25  \
+        li_w             0.17  \
+        li_sp            0.17  \
+        li_licon_ext     0.08  \
+        mcon             0.17  \
+        mcon_sp          0.19  \
+        m1_mcon_enc      0.06  \
+        m1_w             0.14  \
+        m1_sp            0.14  \
+        \
+        via1             0.26  \
+        via1_sp          0.06  \
+        via1_menc        0.03  \
+        m2_w             0.14  \
+        m2_sp            0.14  \
+        via2             0.28  \
+        via2_sp          0.12  \
+        via2_menc        0.045 \
+        m3_w             0.30  \
+        m3_sp            0.30  \
+        via3             0.32  \
+        via3_sp          0.08  \
+        via3_menc        0.03  \
+        m4_w             0.30  \
+        m4_sp            0.30  \
+        via4             1.18  \
+        via4_m4enc       0.21  \
+        via4_m5enc       0.21  \
+        m5_w             1.60  \
+        m5_sp            1.60  \
+        \
+        tap_w            0.41  \
+        tap_licon_enc    0.12  \
+        mvdiff_tap_sp    0.37  \
+        poly_tap_sp      0.06  \
+        pc_ptap_sp       0.24  \
+        gr_li_sp         0.17  \
+        gr_m1_ext        0.20  \
+        gr_clear         0.50  \
+        \
+        capm_wmin        2.0   \
+        capm_wmax        30.0  \
+        capm_sp          0.84  \
+        capm_m3_enc      0.14  \
+        mimcc_inset      0.20  \
+        mimcc_m4_enc     0.03  \
+        mim_unit_gap     1.20  \
+        mim_m3_margin    1.00  \
+        mim_tie_off      0.30  \
+        mim_bus_gap      0.60  \
+        mim_bus_w        1.60  \
+        mim_bus_sp       0.60  \
+        unrel_m3_capm_sp 1.34  \
+    ]
+}

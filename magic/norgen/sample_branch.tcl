@@ -1,0 +1,2 @@
+proc norgen::sample_branch_defaults {} { return {} }
+proc norgen::sample_branch_check {p} { return $p }
