@@ -39,8 +39,9 @@ proc norgen::nswitch_check {params} {
     return $p
 }
 
-proc norgen::nswitch_draw {params} {
-    set p [nswitch_check $params]
+# Local geometry (pure arithmetic, no painting) shared by the draw proc and
+# by the block, which needs terminal positions before it places a switch.
+proc norgen::nswitch_geom {p} {
     dict with p {}
     set W $w
     set L $l
@@ -63,14 +64,37 @@ proc norgen::nswitch_draw {params} {
     set stl [expr {$gA1 + $pd}]
     set str [expr {$gB0 - $pd}]
 
+    set pcT0 [expr {$W + $pcs}];    set pcT1 [expr {$pcT0 + $c}]
+    set pcB1 [expr {-$pcs}];        set pcB0 [expr {$pcB1 - $c}]
+    # body tie ring (li only), clear of diffusion, poly and li
+    set ts [rule mvdiff_tap_sp]
+    set lis [rule li_sp]
+    set x0 [expr {-$ts}]
+    set x1 [expr {$xe + $ts}]
+    set pts [rule pc_ptap_sp]
+    set y0 [expr {min(-$ts, $pcB0 - $pe - [rule poly_tap_sp], $pcB0 - max($lis, $pts))}]
+    set y1 [expr {max($W + $ts, $pcT1 + $pe + [rule poly_tap_sp], $pcT1 + max($lis, $pts))}]
+    set inner [list $x0 $y0 $x1 $y1]
+    set outer [grow $inner [rule tap_w]]
+    set r [dict create]
+    foreach v {W L wd c e gs pd pe ec pcs sd_end sd_mid gA0 gA1 gM0 gM1 gB0 gB1 xe stl str
+               pcT0 pcT1 pcB0 pcB1 inner outer} {
+        dict set r $v [set $v]
+    }
+    return $r
+}
+
+proc norgen::nswitch_draw {params} {
+    set p [nswitch_check $params]
+    dict with p {}
+    set geo [nswitch_geom $p]
+    dict with geo {}
     # diffusion: narrow dummy ends, full-width middle
     paint mvndiff 0 0 $stl $wd
     paint mvndiff $stl 0 $str $W
     paint mvndiff $str 0 $xe $wd
 
     # gates: main poly runs up to its contact, dummy polys down to theirs
-    set pcT0 [expr {$W + $pcs}];    set pcT1 [expr {$pcT0 + $c}]
-    set pcB1 [expr {-$pcs}];        set pcB0 [expr {$pcB1 - $c}]
     paint poly $gM0 [expr {-$ec}] $gM1 [expr {$pcT1 + $pe}]
     paint poly $gA0 [expr {$pcB0 - $pe}] $gA1 [expr {$wd + $ec}]
     paint poly $gB0 [expr {$pcB0 - $pe}] $gB1 [expr {$wd + $ec}]
@@ -100,15 +124,9 @@ proc norgen::nswitch_draw {params} {
     set mGB [list [expr {$gA0+$pe-$em}] [expr {$pcB0-$em}] [expr {$gB1-$pe+$em}] [expr {$pcB1+$em}]]
     paintr m1 $mGB
 
-    # body tie ring (li only), clear of diffusion, poly and li
-    set ts [rule mvdiff_tap_sp]
-    set lis [rule li_sp]
-    set x0 [expr {-$ts}]
-    set x1 [expr {$xe + $ts}]
-    set pts [rule pc_ptap_sp]
-    set y0 [expr {min(-$ts, $pcB0 - $pe - [rule poly_tap_sp], $pcB0 - max($lis, $pts))}]
-    set y1 [expr {max($W + $ts, $pcT1 + $pe + [rule poly_tap_sp], $pcT1 + max($lis, $pts))}]
-    set outer [ring_paint [list $x0 $y0 $x1 $y1] 1 0]
+    # body tie ring (li only)
+    lassign $inner x0 y0 x1 y1
+    set outer [ring_paint $inner 1 0]
 
     # pins: labels on the terminal metal
     set tw [rule tap_w]

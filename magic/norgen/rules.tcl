@@ -50,6 +50,9 @@ namespace eval norgen {
         via4_m5enc       0.21  \
         m5_w             1.60  \
         m5_sp            1.60  \
+        m2_pad           0.30  \
+        m3_pad           0.50  \
+        m4_pad           0.50  \
         \
         tap_w            0.41  \
         tap_licon_enc    0.12  \
@@ -73,5 +76,13 @@ namespace eval norgen {
         mim_bus_w        1.60  \
         mim_bus_sp       0.60  \
         unrel_m3_capm_sp 1.34  \
+        \
+        sb_drop          2.00  \
+        sb_sw_gap        0.50  \
+        sb_in_len        1.00  \
+        sb_clk_gap       1.50  \
+        sb_wire          0.30  \
+        sb_bwire         0.60  \
+        sb_m4drop        0.40  \
     ]
 }

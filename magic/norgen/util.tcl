@@ -210,10 +210,15 @@ proc norgen::via {name r} {
 }
 
 # Square via stack centred at (x,y) from metal `from` (1..4) up to `to`.
+# Intermediate metals get a square pad big enough for the min-area rule.
 proc norgen::via_stack {x y from to} {
     for {set m $from} {$m < $to} {incr m} {
         set s [expr {[rule via$m] / 2.0}]
         via via$m [list [expr {$x-$s}] [expr {$y-$s}] [expr {$x+$s}] [expr {$y+$s}]]
+        if {$m > $from} {
+            set h [expr {[rule m${m}_pad] / 2.0}]
+            paint m$m [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+        }
     }
 }
 
