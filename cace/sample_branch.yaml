@@ -143,7 +143,7 @@ parameters:
       magnitude of the three.
     spec:
       pedestal_mV:
-        display: Worst |hold pedestal|
+        display: Worst abs hold pedestal
         unit: mV
         maximum:
           value: 1
@@ -175,7 +175,7 @@ parameters:
         typical:
           value: any
       pedestal_3sigma_mV:
-        display: Pedestal |mean| + 3 sigma
+        display: Pedestal abs(mean) + 3 sigma
         unit: mV
         maximum:
           value: 3

@@ -72,11 +72,12 @@ def parse_summary(run):
 def run_dirs(pdir):
     """[(outer index, [leaf dirs])]"""
     out = []
-    for d in sorted(glob.glob(os.path.join(pdir, "run_*"))):
+    for d in sorted(glob.glob(os.path.join(pdir, "run_*")), key=lambda x: int(re.sub(r"\D", "", os.path.basename(x)) or 0)):
         m = re.match(r"run_(\d+)$", os.path.basename(d))
         if not m or not os.path.isdir(d):
             continue
-        inner = sorted(x for x in glob.glob(os.path.join(d, "run_*")) if os.path.isdir(x))
+        inner = sorted((x for x in glob.glob(os.path.join(d, "run_*")) if os.path.isdir(x)),
+                       key=lambda x: int(re.sub(r"\D", "", os.path.basename(x)) or 0))
         out.append((int(m.group(1)), inner if inner else [d]))
     return out
 

@@ -25,6 +25,8 @@ HEAD = """\
 .include CACE{DUT_path}
 .include CACE{templates}/pvt/CACE{pvt}.spice
 .param vcm=CACE{vcm} vh=CACE{vh}
+* hold capacitors start at the common mode (held VCM from the previous cycle)
+.ic v(outp)={vcm} v(outn)={vcm}
 """
 
 # Clock for a single track/hold cycle (settling, pedestal):
@@ -125,7 +127,8 @@ echo $&ped > """ + DATA + """
 # kT/C: .noise on the static track case, then a transient with one trnoise
 # source per side in series with the input, sized from the .noise density.
 #  noise mode : plo=vh (phi constant high), phh=0 (phib constant low), na=0
-#  tran mode  : 30 ns cycle, phi high 5.5..24.5 ns, hold 25..35 ns,
+#  tran mode  : 30 ns cycle, phi high 5.5..24.5 ns, hold 25..35 ns (edges shifted
+#               by 25 ps off the 0.1 ns trnoise grid: coinciding breakpoints stall ngspice),
 #               phib high 27.5..33.5 ns; held value sampled at k*30 ns
 BENCHES["ktc"] = dict(
     sources={
@@ -133,8 +136,8 @@ BENCHES["ktc"] = dict(
         "Vinn": ("inn_s", "{vcm}"),
         "Vnp": (("inp_s", "inp"), "dc 0 trnoise({na} 0.1n 0 0)"),
         "Vnn": (("inn_s", "inn"), "dc 0 trnoise({na} 0.1n 0 0)"),
-        "Vphi": ("phi", "PULSE({plo} {vh} 5n 0.5n 0.5n 19n 30n)"),
-        "Vphib": ("phib", "PULSE({phh} 0 3.5n 0.5n 0.5n 23n 30n)"),
+        "Vphi": ("phi", "PULSE({plo} {vh} 5.025n 0.5n 0.5n 19n 30n)"),
+        "Vphib": ("phib", "PULSE({phh} 0 3.525n 0.5n 0.5n 23n 30n)"),
         "Iinj": (("0", "outp"), "dc 0 ac 1"),
     },
     code=HEAD + """\
@@ -148,14 +151,13 @@ let nt = 0.1e-9
 let nsamp = CACE{nsamp}
 * (1) switch on-resistance: 1 A AC injected at outp, inputs held by sources
 ac lin 1 1k 1k
-let ron = mag(v(outp))
-let ron = ron[0]
+let ron = mean(mag(v(outp)))
 * (2) .noise of v(outp,outn), static track case
-noise v(outp,outn) vinp dec 20 1 100G
+noise v(outp,outn) iinj dec 20 1 100G
 setplot noise1
 let s0 = onoise_spectrum[0]
 setplot noise2
-let nac = onoise_total[0]
+let nac = onoise_total
 setplot ac1
 let sdiff = noise1.s0 * noise1.s0
 let sside = sdiff / 2
