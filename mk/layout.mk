@@ -1,0 +1,90 @@
+# mk/layout.mk - norgen layout generation and sign-off (owner: layout).
+# Included from the top Makefile, which defines BUILD.
+#
+#   make layout   generate every cell -> $(BUILD)/layout/<name>.{mag,gds,spice}
+#   make drc      KLayout sign-off DRC (sky130A_mr.drc), 0 errors required
+#   make lvs      magic extraction + netgen LVS against each generator netlist
+#   make pex      C-extracted sample_branch netlist + ngspice op-point check
+#
+# Cells: each primitive at its defaults and at one other size, plus the block.
+
+BUILD      ?= build
+PDK_ROOT   ?= /opt/pdk
+PDK        ?= sky130A
+LAYOUT_DIR := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+NORGEN_SRC := magic/gen_cell.tcl $(wildcard magic/norgen/*.tcl)
+
+# name  -> generator and parameter dict
+CELL_nswitch           := nswitch
+PARAMS_nswitch         :=
+CELL_nswitch_w5l1      := nswitch
+PARAMS_nswitch_w5l1    := w 5 l 1
+CELL_guardring         := guardring
+PARAMS_guardring       :=
+CELL_guardring_30x20   := guardring
+PARAMS_guardring_30x20 := w 30 h 20
+CELL_mimarray          := mimarray
+PARAMS_mimarray        :=
+CELL_mimarray_3x3      := mimarray
+PARAMS_mimarray_3x3    := w 8 l 8 caps {c1 c2} order {{c1 c2 c1} {c2 c1 c2} {c1 c2 c1}}
+CELL_sample_branch     := sample_branch
+PARAMS_sample_branch   :=
+
+LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 \
+                mimarray mimarray_3x3 sample_branch
+
+.PHONY: layout drc lvs pex $(addprefix drc-,$(LAYOUT_CELLS)) $(addprefix lvs-,$(LAYOUT_CELLS))
+
+layout: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+
+# one magic run writes .mag, .gds and .spice; the .gds is the make target
+$(LAYOUT_DIR)/%.gds: $(NORGEN_SRC)
+	@scripts/with_kit.sh true
+	@mkdir -p $(LAYOUT_DIR)
+	NORGEN_CELL='$(CELL_$*)' NORGEN_NAME='$*' NORGEN_PARAMS='$(PARAMS_$*)' \
+	NORGEN_OUT='$(LAYOUT_DIR)' magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    magic/gen_cell.tcl </dev/null >$(LAYOUT_DIR)/$*.gen.log 2>&1 \
+	    || { cat $(LAYOUT_DIR)/$*.gen.log; exit 1; }
+	@grep -h "gen_cell:" $(LAYOUT_DIR)/$*.gen.log
+
+$(LAYOUT_DIR)/%.spice $(LAYOUT_DIR)/%.mag: $(LAYOUT_DIR)/%.gds ;
+
+# keep going over all cells, fail at the end if any missed
+drc: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+	@fail=0; for c in $(LAYOUT_CELLS); do \
+	    scripts/drc_klayout.sh $(LAYOUT_DIR)/$$c.gds $(BUILD)/drc || fail=1; \
+	done; exit $$fail
+
+lvs: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+	@fail=0; for c in $(LAYOUT_CELLS); do \
+	    scripts/lvs_netgen.sh $(LAYOUT_DIR)/$$c.gds $$c $(LAYOUT_DIR)/$$c.spice $(BUILD)/lvs || fail=1; \
+	done; exit $$fail
+
+drc-%: $(LAYOUT_DIR)/%.gds
+	scripts/drc_klayout.sh $< $(BUILD)/drc
+
+lvs-%: $(LAYOUT_DIR)/%.gds
+	scripts/lvs_netgen.sh $< $* $(LAYOUT_DIR)/$*.spice $(BUILD)/lvs
+
+# C-extracted block netlist (ext2spice cthresh 0, not lvs mode), then in
+# ngspice with the kit models: an operating point (phi on) and the
+# small-signal capacitance seen at outp and at outn (phi off, the other out
+# node AC-grounded), printed with their ratio.
+PEX_DIR := $(BUILD)/pex
+PEX_LIB := .lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt
+PEX_DUT := .include sample_branch.pex.spice\nX1 inp inn outp outn phi phib 0 sample_branch
+pex: $(PEX_DIR)/sample_branch.pex.spice
+	@printf '* op point\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.2\nVinn inn 0 1.0\nVphi phi 0 3.3\nVphib phib 0 0\n.control\nop\nprint v(outp) v(outn)\n.endc\n.end\n' >$(PEX_DIR)/op.spice
+	@printf '* out node capacitance, switch off\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.0\nVinn inn 0 1.0\nVphi phi 0 0\nVphib phib 0 3.3\nVp outp 0 dc 1.0 ac 1\nVn outn 0 dc 1.0 ac 0\n.control\nac lin 1 1e6 1e6\nlet c_outp = abs(imag(i(Vp)))/(2*pi*1e6)\nalter Vp ac 0\nalter Vn ac 1\nac lin 1 1e6 1e6\nlet c_outn = abs(imag(i(Vn)))/(2*pi*1e6)\nlet ratio = ac1.c_outp/ac2.c_outn\nprint ac1.c_outp ac2.c_outn ratio\n.endc\n.end\n' >$(PEX_DIR)/cap.spice
+	cd $(PEX_DIR) && ngspice -b op.spice >op.log 2>&1 && grep -E "^v\(out[pn]\)" op.log
+	cd $(PEX_DIR) && ngspice -b cap.spice >cap.log 2>&1 && grep -E "c_out[pn] =|^ratio =" cap.log
+	@echo "parasitic C to vss / between outs (fF):"; \
+	 grep -E "^C[0-9]+ (outp|outn) (vss|outn|outp) |^C[0-9]+ (vss) (outp|outn) " $<  || true
+
+$(PEX_DIR)/sample_branch.pex.spice: $(LAYOUT_DIR)/sample_branch.gds magic/pex_cell.tcl
+	@scripts/with_kit.sh true
+	@mkdir -p $(PEX_DIR)
+	NORGEN_GDS=$(abspath $<) NORGEN_NAME=sample_branch NORGEN_OUT=$(abspath $(PEX_DIR)) \
+	magic -dnull -noconsole -rcfile $(MAGICRC) magic/pex_cell.tcl </dev/null \
+	    >$(PEX_DIR)/pex.log 2>&1 || { cat $(PEX_DIR)/pex.log; exit 1; }
