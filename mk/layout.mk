@@ -4,6 +4,7 @@
 #   make layout   generate every cell -> $(BUILD)/layout/<name>.{mag,gds,spice}
 #   make drc      KLayout sign-off DRC (sky130A_mr.drc), 0 errors required
 #   make lvs      magic extraction + netgen LVS against each generator netlist
+#   make layout-badparam  bad generator parameters must fail, naming the parameter
 #   make pex      C-extracted sample_branch netlist + ngspice op-point check
 #
 # Cells: each primitive at its defaults and at one other size, plus the block.
@@ -34,7 +35,7 @@ PARAMS_sample_branch   :=
 LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 \
                 mimarray mimarray_3x3 sample_branch
 
-.PHONY: layout drc lvs pex $(addprefix drc-,$(LAYOUT_CELLS)) $(addprefix lvs-,$(LAYOUT_CELLS))
+.PHONY: layout drc lvs pex layout-badparam $(addprefix drc-,$(LAYOUT_CELLS)) $(addprefix lvs-,$(LAYOUT_CELLS))
 
 layout: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 
@@ -88,3 +89,22 @@ $(PEX_DIR)/sample_branch.pex.spice: $(LAYOUT_DIR)/sample_branch.gds magic/pex_ce
 	NORGEN_GDS=$(abspath $<) NORGEN_NAME=sample_branch NORGEN_OUT=$(abspath $(PEX_DIR)) \
 	magic -dnull -noconsole -rcfile $(MAGICRC) magic/pex_cell.tcl </dev/null \
 	    >$(PEX_DIR)/pex.log 2>&1 || { cat $(PEX_DIR)/pex.log; exit 1; }
+
+# Bad parameters must stop the generator with rc!=0 and name the parameter.
+BADPARAM_CASES := nswitch|w 0.403|w=0.403 is off the 0.005 um grid \
+                  nswitch|l 0.4|l=0.4 is below the kit minimum \
+                  nswitch|w 0.4|w=0.4 is below the kit minimum \
+                  mimarray|w 1.5|w=1.5 is below the kit minimum \
+                  mimarray|order {{ca cx}}|names unknown capacitor \
+                  mimarray|order {{ca cb} {ca}}|rows must all have the same \
+                  guardring|net 1x|is not a valid net name \
+                  sample_branch|sw -2|sw=-2 must be positive
+layout-badparam:
+	@scripts/with_kit.sh true
+	@echo '$(BADPARAM_CASES)' | tr -s ' ' | sed 's/ \([a-z_]*|\)/\n\1/g' | \
+	while IFS='|' read -r cell params want; do \
+	    err=$$(NORGEN_CELL=$$cell NORGEN_NAME=bad NORGEN_PARAMS="$$params" NORGEN_OUT=$(BUILD)/badparam \
+	        magic -dnull -noconsole -rcfile $(MAGICRC) magic/gen_cell.tcl </dev/null 2>&1 >/dev/null); rc=$$?; \
+	    if [ $$rc -ne 0 ] && echo "$$err" | grep -qF "$$want"; then echo "ok   $$cell {$$params}: $$err"; \
+	    else echo "FAIL $$cell {$$params}: rc=$$rc $$err"; exit 1; fi; \
+	done

@@ -77,6 +77,7 @@ namespace eval norgen {
         mim_bus_sp       0.60  \
         unrel_m3_capm_sp 1.34  \
         \
+        # sample_branch floorplan choices (not DRC minima)
         sb_drop          2.00  \
         sb_sw_gap        0.50  \
         sb_in_len        1.00  \

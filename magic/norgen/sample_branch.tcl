@@ -30,7 +30,8 @@ proc norgen::sample_branch_check {params} {
         }
         set mapped [string map {P outp N outn} $order]
         if {[catch {nswitch_check [list w $sw l $sl]} m]} {
-            error [string map {"nswitch: parameter w=" "sample_branch: parameter sw=" \
+            error [string map {"nswitch: parameter w/2=" "sample_branch: parameter sw/2=" \
+                               "nswitch: parameter w=" "sample_branch: parameter sw=" \
                                "nswitch: parameter l=" "sample_branch: parameter sl="} $m]
         }
         if {[catch {mimarray_check [list w $cw l $cl caps {outp outn} order $mapped]} m]} {
