@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# datasheet.tcl -- render the measured sample_branch table (markdown) from
+# spec/sample_branch.yaml and the exported CACE results of each netlist source:
+# worst value, the conditions it came from, and its margin to the limit.
+#   tclsh scripts/datasheet.tcl -results DIR -out FILE
+package require yaml
+package require json
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+array set opt [list -results [file join $root build results] -out ""]
+foreach {k v} $argv { set opt($k) $v }
+
+set sb [yaml::yaml2dict -file [file join $root spec sample_branch.yaml]]
+proc fmt {v} { expr {[string is double -strict $v] ? [format %.4g $v] : $v} }
+
+# margin of one value: distance to the nearest limit, negative when it misses
+proc margin {row v} {
+    set m Inf
+    if {[dict exists $row max]} { set m [expr {min($m, [dict get $row max] - $v)}] }
+    if {[dict exists $row min]} { set m [expr {min($m, $v - [dict get $row min])}] }
+    return $m
+}
+proc limit_text {row} {
+    set t {}
+    if {[dict exists $row min]} { lappend t ">= [dict get $row min]" }
+    if {[dict exists $row max]} { lappend t "<= [dict get $row max]" }
+    return [join $t ", "]
+}
+# condition keys that say nothing about the corner
+set noise_keys {N filename templates root simpath DUT_name netlist_source jobs DUT_path PDK_ROOT PDK include_DUT random}
+
+set out {}
+lappend out "# sample_branch — measured" ""
+lappend out "Limits from spec/sample_branch.yaml; values from CACE on each netlist source." ""
+lappend out "| row | unit | limit | brief | source | runs | worst | at | margin | status |"
+lappend out "|---|---|---|---|---|---|---|---|---|---|"
+foreach src [dict get $sb sources] {
+    set f [file join $opt(-results) sample_branch.$src.json]
+    set res {}
+    if {[file exists $f]} {
+        set fh [open $f]; set lst [json::json2dict [read $fh]]; close $fh
+        foreach e $lst { dict set res "[dict get $e param].[dict get $e result]" $e }
+    }
+    foreach row [dict get $sb rows] {
+        set id [dict get $row id]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        if {![dict exists $res $id] || [llength [dict get $res $id values]] == 0} {
+            lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | 0 | missing | | | FAIL |"
+            continue
+        }
+        set e [dict get $res $id]
+        set vals [dict get $e values]
+        set conds [expr {[dict exists $e conditions] ? [dict get $e conditions] : {}}]
+        set wi 0; set wm Inf
+        for {set i 0} {$i < [llength $vals]} {incr i} {
+            set m [margin $row [lindex $vals $i]]
+            if {$m < $wm} { set wm $m; set wi $i }
+        }
+        set at {}
+        set c [lindex $conds $wi]
+        if {[llength $c] % 2 == 0} {
+            foreach {k v} $c {
+                if {$k in $noise_keys || [llength $v] > 1} continue
+                lappend at "$k=$v"
+            }
+        }
+        set st [expr {$wm >= 0 ? "PASS" : "FAIL"}]
+        lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | [llength $vals] | [fmt [lindex $vals $wi]] | [join $at { }] | [fmt $wm] | $st |"
+    }
+}
+set text [join $out \n]\n
+if {$opt(-out) ne ""} {
+    file mkdir [file dirname $opt(-out)]
+    set fh [open $opt(-out) w]; puts -nonewline $fh $text; close $fh
+} else {
+    puts -nonewline $text
+}
