@@ -3,6 +3,9 @@
 # magic draws a via/contact as cut + surround), rounded up where the two
 # decks (magic, KLayout) disagree.  Generators must read values only from here.
 
+# The sb_* entries at the end are sample_branch floorplan choices, not
+# DRC minima.
+
 namespace eval norgen {
     variable rules [dict create \
         grid             0.005 \
@@ -77,7 +80,6 @@ namespace eval norgen {
         mim_bus_sp       0.60  \
         unrel_m3_capm_sp 1.34  \
         \
-        # sample_branch floorplan choices (not DRC minima)
         sb_drop          2.00  \
         sb_sw_gap        0.50  \
         sb_in_len        1.00  \
