@@ -79,7 +79,7 @@ pex: $(PEX_DIR)/sample_branch.pex.spice
 	@printf '* op point\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.2\nVinn inn 0 1.0\nVphi phi 0 3.3\nVphib phib 0 0\n.control\nop\nprint v(outp) v(outn)\n.endc\n.end\n' >$(PEX_DIR)/op.spice
 	@printf '* out node capacitance, switch off\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.0\nVinn inn 0 1.0\nVphi phi 0 0\nVphib phib 0 3.3\nVp outp 0 dc 1.0 ac 1\nVn outn 0 dc 1.0 ac 0\n.control\nac lin 1 1e6 1e6\nlet c_outp = abs(imag(i(Vp)))/(2*pi*1e6)\nalter Vp ac 0\nalter Vn ac 1\nac lin 1 1e6 1e6\nlet c_outn = abs(imag(i(Vn)))/(2*pi*1e6)\nlet ratio = ac1.c_outp/ac2.c_outn\nprint ac1.c_outp ac2.c_outn ratio\n.endc\n.end\n' >$(PEX_DIR)/cap.spice
 	cd $(PEX_DIR) && ngspice -b op.spice >op.log 2>&1 && grep -E "^v\(out[pn]\)" op.log
-	cd $(PEX_DIR) && ngspice -b cap.spice >cap.log 2>&1 && grep -E "c_out[pn] =|^ratio =" cap.log
+	cd $(PEX_DIR) && ngspice -b cap.spice >cap.log 2>&1 && grep -E "c_out[pn] =|ratio =" cap.log
 	@echo "parasitic C to vss / between outs (fF):"; \
 	 grep -E "^C[0-9]+ (outp|outn) (vss|outn|outp) |^C[0-9]+ (vss) (outp|outn) " $<  || true
 
