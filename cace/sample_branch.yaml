@@ -212,7 +212,7 @@ parameters:
     display: Sampled kT/C noise
     description: >
       (a) .noise of v(outp,outn), static track case (DC inputs at VCM, VH 3.3 V),
-      integrated 1 Hz..100 GHz. (b) transient: one trnoise source per side in
+      integrated 1 Hz..100 GHz. (b) transient: one white Gaussian source per side (TRRANDOM type 2, held NT; TRNOISE is not seedable in ngspice 45) in
       series with the input, white amplitude NA = sqrt(S_side/(2 NT)), NT = 0.1 ns,
       S_side = S_diff(1 Hz)/2 from (a); fixed seed; rms of nsamp held differential
       samples (30 ns cycle, sampled mid-hold). gamma = S_side / (4 k T Ron), Ron

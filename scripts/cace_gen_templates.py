@@ -124,18 +124,22 @@ echo $&ped > """ + DATA + """
 )
 
 # ---------------------------------------------------------------------------
-# kT/C: .noise on the static track case, then a transient with one trnoise
+# kT/C: .noise on the static track case, then a transient with one white-noise
 # source per side in series with the input, sized from the .noise density.
+# The noise source is TRRANDOM type 2 (Gaussian, held for NT), not TRNOISE:
+# in ngspice 45 TRNOISE ignores setseed / rndseed / option seed (a new sequence
+# every run), TRRANDOM follows setseed. Both have the low-frequency one-sided
+# density 2*NA^2*NT, so NA = sqrt(S_side/(2*NT)) holds for either.
 #  noise mode : plo=vh (phi constant high), phh=0 (phib constant low), na=0
 #  tran mode  : 30 ns cycle, phi high 5.5..24.5 ns, hold 25..35 ns (edges shifted
-#               by 25 ps off the 0.1 ns trnoise grid: coinciding breakpoints stall ngspice),
+#               by 25 ps off the 0.1 ns noise-source grid: coinciding breakpoints stall ngspice),
 #               phib high 27.5..33.5 ns; held value sampled at k*30 ns
 BENCHES["ktc"] = dict(
     sources={
         "Vinp": ("inp_s", "{vcm}"),
         "Vinn": ("inn_s", "{vcm}"),
-        "Vnp": (("inp_s", "inp"), "dc 0 trnoise({na} 0.1n 0 0)"),
-        "Vnn": (("inn_s", "inn"), "dc 0 trnoise({na} 0.1n 0 0)"),
+        "Vnp": (("inp_s", "inp"), "dc 0 trrandom(2 0.1n 0 {na} 0)"),
+        "Vnn": (("inn_s", "inn"), "dc 0 trrandom(2 0.1n 0 {na} 0)"),
         "Vphi": ("phi", "PULSE({plo} {vh} 5.025n 0.5n 0.5n 19n 30n)"),
         "Vphib": ("phib", "PULSE({phh} 0 3.525n 0.5n 0.5n 23n 30n)"),
         "Iinj": (("0", "outp"), "dc 0 ac 1"),
@@ -165,7 +169,9 @@ let gam = sside / (4 * kb * tk * ron)
 let ktc = sqrt(2 * kb * tk / csd)
 let noise_ac = noise2.nac
 let na = sqrt(sside / (2 * nt))
-* (3) transient noise: trnoise per side, fixed seed, nsamp held samples
+* (3) transient noise: white Gaussian (trrandom) per side, fixed seed, nsamp held samples
+* seed before reset: the random source is set up again by reset
+setseed CACE{seed}
 alterparam na = $&na
 alterparam plo = 0
 alterparam phh = CACE{vh}
