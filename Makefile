@@ -38,3 +38,6 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+print-%:
+	@echo $($*)

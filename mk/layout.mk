@@ -10,7 +10,7 @@
 # Cells: each primitive at its defaults and at one other size, plus the block.
 
 BUILD      ?= build
-PDK_ROOT   ?= /opt/pdk
+# PDK_ROOT comes from the environment: no kit there means nokit, never a guess
 PDK        ?= sky130A
 LAYOUT_DIR := $(BUILD)/layout
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -37,7 +37,7 @@ LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 \
 
 .PHONY: layout drc lvs pex layout-badparam $(addprefix drc-,$(LAYOUT_CELLS)) $(addprefix lvs-,$(LAYOUT_CELLS))
 
-layout: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+layout: kit $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 
 # one magic run writes .mag, .gds and .spice; the .gds is the make target
 $(LAYOUT_DIR)/%.gds: $(NORGEN_SRC)
@@ -52,12 +52,12 @@ $(LAYOUT_DIR)/%.gds: $(NORGEN_SRC)
 $(LAYOUT_DIR)/%.spice $(LAYOUT_DIR)/%.mag: $(LAYOUT_DIR)/%.gds ;
 
 # keep going over all cells, fail at the end if any missed
-drc: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+drc: kit $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 	@fail=0; for c in $(LAYOUT_CELLS); do \
 	    scripts/drc_klayout.sh $(LAYOUT_DIR)/$$c.gds $(BUILD)/drc || fail=1; \
 	done; exit $$fail
 
-lvs: $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
+lvs: kit $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 	@fail=0; for c in $(LAYOUT_CELLS); do \
 	    scripts/lvs_netgen.sh $(LAYOUT_DIR)/$$c.gds $$c $(LAYOUT_DIR)/$$c.spice $(BUILD)/lvs || fail=1; \
 	done; exit $$fail
@@ -75,7 +75,7 @@ lvs-%: $(LAYOUT_DIR)/%.gds
 PEX_DIR := $(BUILD)/pex
 PEX_LIB := .lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt
 PEX_DUT := .include sample_branch.pex.spice\nX1 inp inn outp outn phi phib 0 sample_branch
-pex: $(PEX_DIR)/sample_branch.pex.spice
+pex: kit $(PEX_DIR)/sample_branch.pex.spice
 	@printf '* op point\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.2\nVinn inn 0 1.0\nVphi phi 0 3.3\nVphib phib 0 0\n.control\nop\nprint v(outp) v(outn)\n.endc\n.end\n' >$(PEX_DIR)/op.spice
 	@printf '* out node capacitance, switch off\n$(PEX_LIB)\n$(PEX_DUT)\nVinp inp 0 1.0\nVinn inn 0 1.0\nVphi phi 0 0\nVphib phib 0 3.3\nVp outp 0 dc 1.0 ac 1\nVn outn 0 dc 1.0 ac 0\n.control\nac lin 1 1e6 1e6\nlet c_outp = abs(imag(i(Vp)))/(2*pi*1e6)\nalter Vp ac 0\nalter Vn ac 1\nac lin 1 1e6 1e6\nlet c_outn = abs(imag(i(Vn)))/(2*pi*1e6)\nlet ratio = ac1.c_outp/ac2.c_outn\nprint ac1.c_outp ac2.c_outn ratio\n.endc\n.end\n' >$(PEX_DIR)/cap.spice
 	cd $(PEX_DIR) && ngspice -b op.spice >op.log 2>&1 && grep -E "^v\(out[pn]\)" op.log
@@ -99,7 +99,7 @@ BADPARAM_CASES := nswitch|w 0.403|w=0.403 is off the 0.005 um grid \
                   mimarray|order {{ca cb} {ca}}|rows must all have the same \
                   guardring|net 1x|is not a valid net name \
                   sample_branch|sw -2|sw=-2 must be positive
-layout-badparam:
+layout-badparam: kit
 	@scripts/with_kit.sh true
 	@echo '$(BADPARAM_CASES)' | tr -s ' ' | sed 's/ \([a-z_]*|\)/\n\1/g' | \
 	while IFS='|' read -r cell params want; do \

@@ -5,7 +5,9 @@
 # Exit 0 iff N==0; 2 on usage/tool error; 3 (prints "nokit") without the kit.
 set -u
 if [ $# -ne 2 ]; then echo "usage: $0 GDS REPORT_DIR" >&2; exit 2; fi
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}; PDK=${PDK:-sky130A}
+PDK=${PDK:-sky130A}
+# no default kit path: without $PDK_ROOT the script reports nokit
+"$(dirname "$0")/with_kit.sh" true || exit 3
 DECK=$PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc
 if [ ! -f "$DECK" ]; then echo "nokit"; exit 3; fi
 [ -f "$1" ] || { echo "DRC: no such GDS: $1" >&2; exit 2; }

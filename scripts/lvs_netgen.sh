@@ -8,7 +8,9 @@
 # 2 on usage/tool error, 3 (prints "nokit") without the kit.
 set -u
 if [ $# -ne 4 ]; then echo "usage: $0 GDS_OR_MAG CELL REF_SPICE REPORT_DIR" >&2; exit 2; fi
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}; PDK=${PDK:-sky130A}
+PDK=${PDK:-sky130A}
+# no default kit path: without $PDK_ROOT the script reports nokit
+"$(dirname "$0")/with_kit.sh" true || exit 3
 RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 SETUP=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
 if [ ! -f "$RC" ] || [ ! -f "$SETUP" ]; then echo "nokit"; exit 3; fi
