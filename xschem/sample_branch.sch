@@ -138,19 +138,49 @@ N 420 130 420 160 {lab=outn}
 C {lab_pin.sym} 420 160 0 0 {name=p23 sig_type=std_logic lab=outn}
 N 420 100 460 100 {lab=vss}
 C {lab_pin.sym} 460 100 0 1 {name=p24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 N 600 -230 600 -260 {lab=outp}
 C {lab_pin.sym} 600 -260 0 0 {name=p25 sig_type=std_logic lab=outp}
 N 600 -170 600 -140 {lab=vss}
 C {lab_pin.sym} 600 -140 0 0 {name=p26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=C5 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 N 600 70 600 40 {lab=outn}
 C {lab_pin.sym} 600 40 0 0 {name=p27 sig_type=std_logic lab=outn}
 N 600 130 600 160 {lab=vss}
 C {lab_pin.sym} 600 160 0 0 {name=p28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -50 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=16 spiceprefix=X}
-N 800 -80 800 -110 {lab=vss}
-C {lab_pin.sym} 800 -110 0 0 {name=p29 sig_type=std_logic lab=vss}
-N 800 -20 800 10 {lab=vss}
-C {lab_pin.sym} 800 10 0 0 {name=p30 sig_type=std_logic lab=vss}
-T {Cs per side = 4 x MiM 11x11 um (994.6 fF design); C3 = 16 dummy MiM units tied to vss (matches layout)} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -200 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 720 -230 720 -260 {lab=outp}
+C {lab_pin.sym} 720 -260 0 0 {name=p29 sig_type=std_logic lab=outp}
+N 720 -170 720 -140 {lab=vss}
+C {lab_pin.sym} 720 -140 0 0 {name=p30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 100 0 0 {name=C6 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 720 70 720 40 {lab=outn}
+C {lab_pin.sym} 720 40 0 0 {name=p31 sig_type=std_logic lab=outn}
+N 720 130 720 160 {lab=vss}
+C {lab_pin.sym} 720 160 0 0 {name=p32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -200 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 840 -230 840 -260 {lab=outp}
+C {lab_pin.sym} 840 -260 0 0 {name=p33 sig_type=std_logic lab=outp}
+N 840 -170 840 -140 {lab=vss}
+C {lab_pin.sym} 840 -140 0 0 {name=p34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 100 0 0 {name=C7 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 840 70 840 40 {lab=outn}
+C {lab_pin.sym} 840 40 0 0 {name=p35 sig_type=std_logic lab=outn}
+N 840 130 840 160 {lab=vss}
+C {lab_pin.sym} 840 160 0 0 {name=p36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -200 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 960 -230 960 -260 {lab=outp}
+C {lab_pin.sym} 960 -260 0 0 {name=p37 sig_type=std_logic lab=outp}
+N 960 -170 960 -140 {lab=vss}
+C {lab_pin.sym} 960 -140 0 0 {name=p38 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 100 0 0 {name=C8 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+N 960 70 960 40 {lab=outn}
+C {lab_pin.sym} 960 40 0 0 {name=p39 sig_type=std_logic lab=outn}
+N 960 130 960 160 {lab=vss}
+C {lab_pin.sym} 960 160 0 0 {name=p40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -50 0 0 {name=C9 model=cap_mim_m3_1 W=11 L=11 MF=16 spiceprefix=X}
+N 1100 -80 1100 -110 {lab=vss}
+C {lab_pin.sym} 1100 -110 0 0 {name=p41 sig_type=std_logic lab=vss}
+N 1100 -20 1100 10 {lab=vss}
+C {lab_pin.sym} 1100 10 0 0 {name=p42 sig_type=std_logic lab=vss}
+T {Cs per side = 4 MiM units 11x11 um (994.6 fF design), one instance per unit as in the layout (independent mismatch draws); C9 = 16 dummy MiM units tied to vss (m=16)} 0 300 0 0 0.3 0.3 {}
