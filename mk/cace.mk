@@ -4,7 +4,9 @@
 #   make netlist-schematic            LVS netlist -> $(BUILD)/netlist/schematic/sample_branch.spice
 #   make cace-schematic [MODE=ci]     CACE on the schematic netlist
 #   make cace-pex [MODE=ci]           CACE on the magic-extracted (C) netlist of $(BUILD)/layout/sample_branch.gds
-#   make cace-rcx [MODE=ci]           same with R+C extraction
+#   make cace-rcx [MODE=ci]           same with R+C extraction (works, ~10x slower; not in CI)
+# CACE_JOBS (parallel ngspice runs) defaults to min(3, nproc); CACE_PARAMS='settling ktc' runs a subset
+# (rows not run are exported as pass=false).
 # Results: $(BUILD)/results/sample_branch.<source>.json; runs in $(BUILD)/cace/runs/<source>.
 # A spec failure still exports, then the target fails.
 
@@ -12,7 +14,7 @@ BUILD        ?= build
 VENV         ?= $(BUILD)/venv
 MODE         ?= full
 CACE_VERSION ?= 2.13.0
-CACE_JOBS    ?= 3
+CACE_JOBS    ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 3 ] && n=3; echo $$n)
 PDK_ROOT     ?= /opt/pdk
 PDK          ?= sky130A
 LAYOUT_DIR   ?= $(BUILD)/layout
