@@ -82,8 +82,13 @@ def run_dirs(pdir):
     return out
 
 
+RESERVED = {"simpath", "N", "DUT_path", "DUT_name", "templates", "filename", "root", "netlist_source",
+            "jobs", "PDK_ROOT", "PDK", "include_DUT", "random"}
+
+
 def clean_cond(c):
-    return {k: v for k, v in (c or {}).items() if k not in ("simpath", "N")}
+    """conditions of one simulation without CACE's reserved (path) variables"""
+    return {k: v for k, v in (c or {}).items() if k not in RESERVED}
 
 
 def main():
