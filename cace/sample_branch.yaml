@@ -4,8 +4,9 @@
 #
 # Run through mk/cace.mk (make cace-schematic / cace-pex), which copies
 # this file, the templates and the xschem dir into $(BUILD)/cace/ws and
-# runs CACE there. The CI form is generated from this file by
-# scripts/cace_ci_datasheet.py.
+# runs CACE there. Limits are NOT kept here: scripts/cace_datasheet.py
+# fills every result's limits from spec/sample_branch.yaml (the one
+# source) and derives the CI form (fewer corners and samples).
 #
 # Result values are in SI units inside CACE (unit: scales the limits);
 # the exported JSON converts them back to the unit given here.
@@ -114,14 +115,12 @@ parameters:
         display: Settling time (0.1 %)
         unit: ns
         maximum:
-          value: 55
-          fail: true
+          value: any
       e55:
         display: Error at 55 ns
         unit: mV
         maximum:
-          value: 1
-          fail: true
+          value: any
     tool:
       ngspice:
         template: settling.sch
@@ -146,8 +145,7 @@ parameters:
         display: Worst abs hold pedestal
         unit: mV
         maximum:
-          value: 1
-          fail: true
+          value: any
     tool:
       ngspice:
         template: pedestal.sch
@@ -178,8 +176,7 @@ parameters:
         display: Pedestal abs(mean) + 3 sigma
         unit: mV
         maximum:
-          value: 3
-          fail: true
+          value: any
       pedestal_mean_mV:
         display: Pedestal mean
         unit: mV
@@ -231,27 +228,21 @@ parameters:
       ratio_tran_ac:
         display: noise_tran / noise_ac
         minimum:
-          value: 0.9
-          fail: true
+          value: any
         maximum:
-          value: 1.1
-          fail: true
+          value: any
       ratio_ac_ktc:
         display: noise_ac / sqrt(gamma 2kT/Cs)
         minimum:
-          value: 0.9
-          fail: true
+          value: any
         maximum:
-          value: 1.1
-          fail: true
+          value: any
       ratio_tran_ktc:
         display: noise_tran / sqrt(gamma 2kT/Cs)
         minimum:
-          value: 0.9
-          fail: true
+          value: any
         maximum:
-          value: 1.1
-          fail: true
+          value: any
       gamma:
         display: Switch noise factor S/(4kT Ron)
         typical:
@@ -293,28 +284,22 @@ parameters:
         display: Cs positive side
         unit: fF
         minimum:
-          value: 895
-          fail: true
+          value: any
         maximum:
-          value: 1094
-          fail: true
+          value: any
       cs_n_fF:
         display: Cs negative side
         unit: fF
         minimum:
-          value: 895
-          fail: true
+          value: any
         maximum:
-          value: 1094
-          fail: true
+          value: any
       cs_ratio:
         display: cs_p / cs_n
         minimum:
-          value: 0.998
-          fail: true
+          value: any
         maximum:
-          value: 1.002
-          fail: true
+          value: any
     tool:
       ngspice:
         template: cs_extracted.sch

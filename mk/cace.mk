@@ -15,11 +15,11 @@ VENV         ?= $(BUILD)/venv
 MODE         ?= full
 CACE_VERSION ?= 2.13.0
 CACE_JOBS    ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 3 ] && n=3; echo $$n)
-PDK_ROOT     ?= /opt/pdk
+# PDK_ROOT comes from the environment (no kit there: nokit)
 PDK          ?= sky130A
 LAYOUT_DIR   ?= $(BUILD)/layout
 CACE_PARAMS  ?=
-export PDK_ROOT PDK
+export PDK
 
 CACE_BIN := $(VENV)/bin/cace
 SCH_NETLIST := $(BUILD)/netlist/schematic/sample_branch.spice
@@ -36,14 +36,14 @@ $(CACE_BIN):
 netlist-schematic: $(SCH_NETLIST)
 
 # LVS form (lvs_format of the kit symbols), top level as .subckt
-$(SCH_NETLIST): $(XSCHEM_SRC)
+$(SCH_NETLIST): $(XSCHEM_SRC) | kit
 	mkdir -p $(dir $@)
 	cd xschem && xschem -n -s -q -x -r --rcfile ./xschemrc \
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 1' \
 	  -o $(abspath $(dir $@)) -N $(notdir $@) sample_branch.sch
 	@grep -q '^\.subckt sample_branch ' $@ || { echo "netlist-schematic: no .subckt in $@" >&2; exit 1; }
 
-cace-schematic cace-pex cace-rcx: cace-%: $(CACE_BIN)
+cace-schematic cace-pex cace-rcx: cace-%: kit $(CACE_BIN)
 	BUILD=$(BUILD) VENV=$(VENV) CACE_JOBS=$(CACE_JOBS) LAYOUT_DIR=$(LAYOUT_DIR) \
 	  CACE_PARAMS='$(CACE_PARAMS)' scripts/cace_run.sh $* $(MODE)
 

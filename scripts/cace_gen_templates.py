@@ -55,10 +55,15 @@ tran 5p 60n 0 5p
 let vdo = v(outp) - v(outn)
 let vdi = v(inp) - v(inn)
 let er = abs(vdo - vdi)
-* last time the error is above 0.1 % of the 1 V step, measured from the step (5 ns)
-meas tran tcross when er=CACE{tol} cross=last
 meas tran e55 find er at=60n
-let t_settle = tcross - 5n
+* last time the error is above 0.1 % of the 1 V step, measured from the step
+* (5 ns); a branch still outside the band at 60 ns reports 1 us, never a
+* number the limit could pass
+let t_settle = 1u
+if e55 < CACE{tol}
+  meas tran tcross when er=CACE{tol} cross=last
+  let t_settle = tcross - 5n
+end
 echo $&t_settle $&e55 > """ + DATA + """
 .endc
 """,

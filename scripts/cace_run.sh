@@ -2,7 +2,7 @@
 # Run the CACE characterisation of sample_branch on one netlist source.
 #   scripts/cace_run.sh SOURCE MODE
 #     SOURCE: schematic | pex | rcx | layout
-#     MODE:   full | ci   (ci = datasheet derived by scripts/cace_ci_datasheet.py)
+#     MODE:   full | ci   (datasheet written by scripts/cace_datasheet.py)
 # Environment (set by mk/cace.mk): BUILD, VENV, CACE_JOBS, PDK_ROOT, PDK, LAYOUT_DIR,
 #   CACE_PARAMS (optional list of parameters to run, default all).
 # Everything generated goes below $BUILD: workspace $BUILD/cace/ws/<source>,
@@ -19,8 +19,9 @@ case "$VENV" in /*) ;; *) VENV="$ROOT/$VENV" ;; esac
 LAYOUT_DIR=${LAYOUT_DIR:-$BUILD/layout}
 case "$LAYOUT_DIR" in /*) ;; *) LAYOUT_DIR="$ROOT/$LAYOUT_DIR" ;; esac
 CACE_JOBS=${CACE_JOBS:-3}
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=${PDK:-sky130A}
+# no default kit path: without the kit this reports nokit
+"$(dirname "$0")/with_kit.sh" true || exit 3
 NAME=sample_branch
 WS=$BUILD/cace/ws/$SRC
 RUNS=$BUILD/cace/runs/$SRC
@@ -29,13 +30,12 @@ OUT=$BUILD/results/$NAME.$SRC.json
 # fresh workspace copy (CACE writes netlists and testbench files next to its inputs)
 rm -rf "$WS"
 mkdir -p "$WS/cace" "$RUNS" "$BUILD/results"
-cp -r "$ROOT/xschem" "$WS/xschem"
+# XSCHEM_DIR: an alternative schematic dir (planted faults use one)
+cp -r "${XSCHEM_DIR:-$ROOT/xschem}" "$WS/xschem"
 cp -r "$ROOT/cace/templates" "$ROOT/cace/scripts" "$WS/cace/"
-if [ "$MODE" = ci ]; then
-  "$VENV/bin/python" "$ROOT/scripts/cace_ci_datasheet.py" "$ROOT/cace/$NAME.yaml" "$WS/cace/$NAME.yaml" || exit 1
-else
-  cp "$ROOT/cace/$NAME.yaml" "$WS/cace/$NAME.yaml"
-fi
+# limits from spec/ (the one source); MODE ci also cuts corners and samples
+"$VENV/bin/python" "$ROOT/scripts/cace_datasheet.py" "$ROOT/cace/$NAME.yaml" "$WS/cace/$NAME.yaml" \
+  --mode "$MODE" --spec "$ROOT/spec/$NAME.yaml" || exit 1
 # layout for pex/rcx/layout: the workspace gds dir points at the layout build
 ln -s "$LAYOUT_DIR" "$WS/gds"
 if [ "$SRC" != schematic ] && [ ! -f "$LAYOUT_DIR/$NAME.gds" ] && [ ! -f "$LAYOUT_DIR/$NAME.gds.gz" ]; then

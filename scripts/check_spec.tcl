@@ -72,12 +72,21 @@ foreach row [dict get $filter rows] {
 }
 set released [expr {[catch {exec git -C $root tag -l} tags] == 0 && [string trim $tags] ne ""}]
 
+proc print_stretch {filter fres} {
+    puts "STRETCH rows (measured and printed, gating nothing):"
+    foreach row [dict get $filter stretch] {
+        set id [dict get $row id]
+        set v [expr {[dict exists $fres $id] ? "[fmt [dict get $fres $id]] [dict get $row unit]" : "not yet measured"}]
+        puts "  - $id ([dict get $row text]): $v"
+    }
+}
 proc print_unmet {unmet released} {
     puts "UNMET LIST ([llength $unmet] binding filter rows not yet met)[expr {$released ? { - release exists: these FAIL} : {}}]:"
     foreach u $unmet { puts "  - $u" }
 }
 
 if {$opt(-unmet-only)} {
+    print_stretch $filter $fres
     print_unmet $unmet $released
     exit [expr {$released && [llength $unmet] > 0}]
 }

@@ -68,6 +68,30 @@ foreach src [dict get $sb sources] {
         lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | [llength $vals] | [fmt [lindex $vals $wi]] | [join $at { }] | [fmt $wm] | $st |"
     }
 }
+# every run of every row, so each corner's figure is on record
+lappend out "" "### Every run" ""
+foreach src [dict get $sb sources] {
+    set f [file join $opt(-results) sample_branch.$src.json]
+    if {![file exists $f]} continue
+    set fh [open $f]; set lst [json::json2dict [read $fh]]; close $fh
+    foreach e $lst {
+        set id "[dict get $e param].[dict get $e result]"
+        set runs {}
+        set conds [expr {[dict exists $e conditions] ? [dict get $e conditions] : {}}]
+        set i 0
+        foreach v [dict get $e values] {
+            set c [lindex $conds $i]; incr i
+            set tag {}
+            if {[llength $c] % 2 == 0} {
+                foreach k {pvt vh iterations} {
+                    if {[dict exists $c $k] && [llength [dict get $c $k]] == 1} { lappend tag [dict get $c $k] }
+                }
+            }
+            lappend runs "[join $tag /]=[fmt $v]"
+        }
+        lappend out "- $src $id: [join $runs {, }]"
+    }
+}
 set text [join $out \n]\n
 if {$opt(-out) ne ""} {
     file mkdir [file dirname $opt(-out)]

@@ -52,3 +52,8 @@ rows:
     min: 0.998
     max: 1.002
     brief: "within 0.2% of 1"
+  - id: settling.e55
+    text: Settling error at the end of the 55 ns track window
+    unit: mV
+    max: 1
+    brief: "0.1% of 1 V"
