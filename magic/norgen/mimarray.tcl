@@ -120,7 +120,7 @@ proc norgen::mimarray_draw {params} {
                 lassign $strip qx0 qy0 qx1 qy1
                 set ym [expr {($qy0+$qy1)/2.0}]
                 set hv4 [expr {[rule via4]/2.0}]
-                set sep [expr {$hv4 + [rule via3_sp] + 0.12}]
+                set sep [expr {$hv4 + [rule via3_sp] + [rule mim_v4_cc_sp]}]
                 paint mimcc [expr {$qx0+$cce}] [expr {$qy0+$cce}] [expr {$qx1-$cce}] [expr {$ym-$sep}]
                 paint mimcc [expr {$qx0+$cce}] [expr {$ym+$sep}] [expr {$qx1-$cce}] [expr {$qy1-$cce}]
                 via via4 [list [expr {$qx0+[rule via4_m4enc]}] [expr {$ym-$hv4}] [expr {$qx1-[rule via4_m4enc]}] [expr {$ym+$hv4}]]
@@ -132,7 +132,7 @@ proc norgen::mimarray_draw {params} {
                 set xc [expr {$x0 + $w/2.0}]
                 set yc [expr {$y0 + $l/2.0}]
                 set hs [expr {$sw/2.0}]
-                set hv [expr {$sw/2.0 - 0.2}]
+                set hv [expr {$sw/2.0 - [rule mim_dvia_inset]}]
                 if {$j == 0 || $j == $R-1} {
                     set strip [list [expr {$xc-$hs}] [expr {$y0+$ins}] [expr {$xc+$hs}] [expr {$y0+$l-$ins}]]
                     paintr mimcc [grow $strip -$cce]
@@ -165,8 +165,8 @@ proc norgen::mimarray_draw {params} {
     # buses: even caps above, odd caps below, stacked outwards
     set bw [rule mim_bus_w]
     set bpitch [expr {$bw + [rule mim_bus_sp]}]
-    set bx0 [expr {$px + [lindex $slots 0 0] - 1.0}]
-    set bx1 [expr {($C-2)*$px + [lindex $slots end 1] + 1.0}]
+    set bx0 [expr {$px + [lindex $slots 0 0] - [rule mim_bus_ovh]}]
+    set bx1 [expr {($C-2)*$px + [lindex $slots end 1] + [rule mim_bus_ovh]}]
     set res [dict create]
     for {set k 0} {$k < $K} {incr k} {
         set cap [lindex $caps $k]

@@ -78,6 +78,9 @@ namespace eval norgen {
         mim_bus_gap      0.60  \
         mim_bus_w        1.60  \
         mim_bus_sp       0.60  \
+        mim_bus_ovh      1.00  \
+        mim_v4_cc_sp     0.12  \
+        mim_dvia_inset   0.20  \
         unrel_m3_capm_sp 1.34  \
         \
         sb_drop          2.00  \
