@@ -24,6 +24,7 @@ lvs-xschem: $(BUILD)/layout/sample_branch.gds netlist-schematic
 signoff: kit layout drc lvs lvs-xschem
 	$(MAKE) cace-schematic MODE=$(MODE)
 	$(MAKE) cace-pex MODE=$(MODE)
+	$(MAKE) cace-rcx MODE=$(MODE) CACE_PARAMS="$$(tclsh scripts/spec_get.tcl rcx_params)"
 	$(MAKE) check
 
 check:

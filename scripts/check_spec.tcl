@@ -93,8 +93,15 @@ if {$opt(-unmet-only)} {
 
 # --- sample_branch rows on each netlist source ------------------------------
 set sb [load_yaml [file join $root spec sample_branch.yaml]]
+# netlist sources: every row runs on `sources`; rows may add more (`also`)
 set sources [dict get $sb sources]
+foreach r [dict get $sb rows] {
+    if {[dict exists $r also]} { foreach s [dict get $r also] { if {$s ni $sources} { lappend sources $s } } }
+}
 if {$opt(-source) ne ""} { set sources [list $opt(-source)] }
+proc applies {row src base} {
+    expr {$src in $base || ([dict exists $row also] && $src in [dict get $row also])}
+}
 set rows [dict get $sb rows]
 if {$opt(-rows) ne ""} {
     set want [split $opt(-rows) ,]
@@ -117,6 +124,7 @@ foreach src $sources {
     }
     foreach row $rows {
         set id [dict get $row id]
+        if {$opt(-rows) eq "" && ![applies $row $src [dict get $sb sources]]} continue
         if {![dict exists $res $id]} {
             set ok 0; set worst "missing"
         } else {

@@ -34,7 +34,12 @@ lappend out "# sample_branch — measured" ""
 lappend out "Limits from spec/sample_branch.yaml; values from CACE on each netlist source." ""
 lappend out "| row | unit | limit | brief | source | runs | worst | at | margin | status |"
 lappend out "|---|---|---|---|---|---|---|---|---|---|"
-foreach src [dict get $sb sources] {
+set base [dict get $sb sources]
+set sources $base
+foreach r [dict get $sb rows] {
+    if {[dict exists $r also]} { foreach s [dict get $r also] { if {$s ni $sources} { lappend sources $s } } }
+}
+foreach src $sources {
     set f [file join $opt(-results) sample_branch.$src.json]
     set res {}
     if {[file exists $f]} {
@@ -43,6 +48,7 @@ foreach src [dict get $sb sources] {
     }
     foreach row [dict get $sb rows] {
         set id [dict get $row id]
+        if {$src ni $base && !([dict exists $row also] && $src in [dict get $row also])} continue
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         if {![dict exists $res $id] || [llength [dict get $res $id values]] == 0} {
             lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | 0 | missing | | | FAIL |"
@@ -70,12 +76,13 @@ foreach src [dict get $sb sources] {
 }
 # every run of every row, so each corner's figure is on record
 lappend out "" "### Every run" ""
-foreach src [dict get $sb sources] {
+foreach src $sources {
     set f [file join $opt(-results) sample_branch.$src.json]
     if {![file exists $f]} continue
     set fh [open $f]; set lst [json::json2dict [read $fh]]; close $fh
     foreach e $lst {
         set id "[dict get $e param].[dict get $e result]"
+        if {[llength [dict get $e values]] == 0} continue
         set runs {}
         set conds [expr {[dict exists $e conditions] ? [dict get $e conditions] : {}}]
         set i 0

@@ -29,8 +29,12 @@ run_test lvs_sample_branch_xschem   $K make -s lvs-xschem
 # benches (CACE, short form in CI) on the schematic and on the extracted netlist
 run_test cace_schematic             $K make -s cace-schematic MODE=$MODE
 run_test cace_pex                   $K make -s cace-pex MODE=$MODE
+# R+C extraction: the rows whose step supports resistance (spec: rcx_params)
+RCX_PARAMS=$(tclsh scripts/spec_get.tcl rcx_params)
+run_test cace_rcx                   $K make -s cace-rcx MODE=$MODE CACE_PARAMS="$RCX_PARAMS"
 run_test spec_sample_branch_schematic tclsh scripts/check_spec.tcl -source schematic -results "$BUILD/results"
 run_test spec_sample_branch_pex       tclsh scripts/check_spec.tcl -source pex -results "$BUILD/results"
+run_test spec_sample_branch_rcx       tclsh scripts/check_spec.tcl -source rcx -results "$BUILD/results"
 
 # planted faults: each sign-off step must catch its fault
 for f in tests/cases/faults/*.fault; do
