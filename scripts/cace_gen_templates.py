@@ -70,13 +70,16 @@ echo $&t_settle $&e55 > """ + DATA + """
 )
 
 # ---------------------------------------------------------------------------
+# differential DC input vd around vcm, one track/hold cycle (pedestal benches)
+DIFF_IN_ONE_CYCLE = {
+    "Vinp": ("inp", "{vcm+vd/2}"),
+    "Vinn": ("inn", "{vcm-vd/2}"),
+    "Vphi": ("phi", CLK1["Vphi"]),
+    "Vphib": ("phib", CLK1["Vphib"]),
+}
+
 BENCHES["pedestal"] = dict(
-    sources={
-        "Vinp": ("inp", "{vcm+vd/2}"),
-        "Vinn": ("inn", "{vcm-vd/2}"),
-        "Vphi": ("phi", CLK1["Vphi"]),
-        "Vphib": ("phib", CLK1["Vphib"]),
-    },
+    sources=DIFF_IN_ONE_CYCLE,
     code=HEAD + """\
 .param vd=0
 .control
@@ -105,12 +108,7 @@ echo $&pw $&pm1 $&p0 $&pp1 > """ + DATA + """
 
 # ---------------------------------------------------------------------------
 BENCHES["pedestal_mc"] = dict(
-    sources={
-        "Vinp": ("inp", "{vcm+vd/2}"),
-        "Vinn": ("inn", "{vcm-vd/2}"),
-        "Vphi": ("phi", CLK1["Vphi"]),
-        "Vphib": ("phib", CLK1["Vphib"]),
-    },
+    sources=DIFF_IN_ONE_CYCLE,
     code=HEAD + """\
 .param vd=CACE{vdiff}
 .control
