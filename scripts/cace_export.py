@@ -99,6 +99,11 @@ def main():
         args = [a for a in args if a != source]
     ds_path, runs_dir, out_json = args[:3]
     ds = yaml.safe_load(open(ds_path))
+    # only the parameters this run was asked for (CACE_PARAMS); the rest are
+    # not exported at all, so the spec check reports them missing, not run
+    wanted = os.environ.get("CACE_PARAMS", "").split()
+    if wanted:
+        ds["parameters"] = {k: v for k, v in ds.get("parameters", {}).items() if k in wanted}
     ds_dir = os.path.dirname(os.path.abspath(ds_path))
     root = os.path.normpath(os.path.join(ds_dir, ds.get("paths", {}).get("root", ".")))
     scripts_dir = os.path.join(root, ds["paths"].get("scripts", "scripts"))
