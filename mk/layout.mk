@@ -91,17 +91,11 @@ $(PEX_DIR)/sample_branch.pex.spice: $(LAYOUT_DIR)/sample_branch.gds magic/pex_ce
 	    >$(PEX_DIR)/pex.log 2>&1 || { cat $(PEX_DIR)/pex.log; exit 1; }
 
 # Bad parameters must stop the generator with rc!=0 and name the parameter.
-BADPARAM_CASES := nswitch|w 0.403|w=0.403 is off the 0.005 um grid \
-                  nswitch|l 0.4|l=0.4 is below the kit minimum \
-                  nswitch|w 0.4|w=0.4 is below the kit minimum \
-                  mimarray|w 1.5|w=1.5 is below the kit minimum \
-                  mimarray|order {{ca cx}}|names unknown capacitor \
-                  mimarray|order {{ca cb} {ca}}|rows must all have the same \
-                  guardring|net 1x|is not a valid net name \
-                  sample_branch|sw -2|sw=-2 must be positive
+# cases: tests/cases/bad_params.txt (cell|params|expected error text)
+BADPARAM_CASES := tests/cases/bad_params.txt
 layout-badparam: kit
 	@scripts/with_kit.sh true
-	@echo '$(BADPARAM_CASES)' | tr -s ' ' | sed 's/ \([a-z_]*|\)/\n\1/g' | \
+	@grep -v '^#' $(BADPARAM_CASES) | grep . | \
 	while IFS='|' read -r cell params want; do \
 	    err=$$(NORGEN_CELL=$$cell NORGEN_NAME=bad NORGEN_PARAMS="$$params" NORGEN_OUT=$(BUILD)/badparam \
 	        magic -dnull -noconsole -rcfile $(MAGICRC) magic/gen_cell.tcl </dev/null 2>&1 >/dev/null); rc=$$?; \

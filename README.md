@@ -39,8 +39,13 @@ Without a kit every kit test reports `nokit` and the run is not green.
 
 `layout` (GDS by make) -> `drc` (KLayout, feol+beol+offgrid) -> `lvs` (each cell
 against the netlist its generator wrote) -> `lvs-xschem` (block against the
-xschem netlist) -> `cace-schematic`, `cace-pex` (benches on the schematic and
-the extracted netlist) -> `check` (every figure against `spec/`, the unmet list).
+xschem netlist) -> `cace-schematic`, `cace-pex`, `cace-rcx` (benches on the schematic, on the
+C-extracted netlist, and on the R+C-extracted netlist for the rows whose step
+supports resistance) -> `check` (every figure against `spec/`, the unmet list)
+-> `datasheet` (the measured table, worst corner and margin per row).
+
+Bad generator parameters (tests/cases/bad_params.txt) must each fail with an
+error naming the parameter: `make layout-badparam`.
 
 Planted faults (`tests/cases/faults/`) check that each sign-off step can fail:
 a metal spacing cut (DRC), an opened and a shorted net (LVS), a switch and a Cs
