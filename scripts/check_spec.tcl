@@ -24,17 +24,10 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 
+source [file join $root scripts spec_lib.tcl]
 proc load_yaml {f} { return [yaml::yaml2dict -file $f] }
-proc fmt {v} {
-    if {![string is double -strict $v]} { return $v }
-    return [format %.4g $v]
-}
-proc limit_text {row} {
-    set t {}
-    if {[dict exists $row min]} { lappend t ">= [dict get $row min]" }
-    if {[dict exists $row max]} { lappend t "<= [dict get $row max]" }
-    if {[dict exists $row unit]} { lappend t [dict get $row unit] }
-    return [join $t " "]
+proc limit_unit {row} {
+    string trim "[limit_text $row] [expr {[dict exists $row unit] ? [dict get $row unit] : {}}]"
 }
 # worst value of a list against the row's limits, and whether all pass
 proc judge {row values} {
@@ -43,9 +36,7 @@ proc judge {row values} {
     set worstmargin ""
     foreach v $values {
         if {![string is double -strict $v]} { return [list 0 $v] }
-        set m Inf
-        if {[dict exists $row max]} { set m [expr {min($m, [dict get $row max] - $v)}] }
-        if {[dict exists $row min]} { set m [expr {min($m, $v - [dict get $row min])}] }
+        set m [margin $row $v]
         if {$m < 0} { set ok 0 }
         if {$worstmargin eq "" || $m < $worstmargin} { set worstmargin $m; set worst $v }
     }
@@ -65,9 +56,9 @@ foreach row [dict get $filter rows] {
     set id [dict get $row id]
     if {[dict exists $fres $id]} {
         lassign [judge $row [list [dict get $fres $id]]] ok worst
-        if {!$ok} { lappend unmet "$id: measured [fmt $worst], limit [limit_text $row] (brief [dict get $row brief])" }
+        if {!$ok} { lappend unmet "$id: measured [fmt $worst], limit [limit_unit $row] (brief [dict get $row brief])" }
     } else {
-        lappend unmet "$id: not yet measured, limit [limit_text $row] (brief [dict get $row brief])"
+        lappend unmet "$id: not yet measured, limit [limit_unit $row] (brief [dict get $row brief])"
     }
 }
 set released [expr {[catch {exec git -C $root tag -l} tags] == 0 && [string trim $tags] ne ""}]
@@ -94,14 +85,8 @@ if {$opt(-unmet-only)} {
 # --- sample_branch rows on each netlist source ------------------------------
 set sb [load_yaml [file join $root spec sample_branch.yaml]]
 # netlist sources: every row runs on `sources`; rows may add more (`also`)
-set sources [dict get $sb sources]
-foreach r [dict get $sb rows] {
-    if {[dict exists $r also]} { foreach s [dict get $r also] { if {$s ni $sources} { lappend sources $s } } }
-}
+set sources [spec_sources $sb]
 if {$opt(-source) ne ""} { set sources [list $opt(-source)] }
-proc applies {row src base} {
-    expr {$src in $base || ([dict exists $row also] && $src in [dict get $row also])}
-}
 set rows [dict get $sb rows]
 if {$opt(-rows) ne ""} {
     set want [split $opt(-rows) ,]
@@ -117,14 +102,10 @@ puts [format "%-34s %-10s %-12s %-20s %-24s %s" row source worst limit brief sta
 foreach src $sources {
     set f $opt(-file)
     if {$f eq ""} { set f [file join $opt(-results) sample_branch.$src.json] }
-    set res {}
-    if {[file exists $f]} {
-        set fh [open $f]; set lst [json::json2dict [read $fh]]; close $fh
-        foreach e $lst { dict set res "[dict get $e param].[dict get $e result]" $e }
-    }
+    set res [load_results $f]
     foreach row $rows {
         set id [dict get $row id]
-        if {$opt(-rows) eq "" && ![applies $row $src [dict get $sb sources]]} continue
+        if {$opt(-rows) eq "" && ![row_applies $sb $row $src]} continue
         if {![dict exists $res $id]} {
             set ok 0; set worst "missing"
         } else {
@@ -136,7 +117,7 @@ foreach src $sources {
         }
         if {!$ok} { incr fails }
         puts [format "%-34s %-10s %-12s %-20s %-24s %s" $id $src [fmt $worst] \
-            [limit_text $row] [dict get $row brief] [expr {$ok ? "PASS" : "FAIL"}]]
+            [limit_unit $row] [dict get $row brief] [expr {$ok ? "PASS" : "FAIL"}]]
     }
 }
 puts ""

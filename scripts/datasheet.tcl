@@ -11,21 +11,8 @@ array set opt [list -results [file join $root build results] -out ""]
 foreach {k v} $argv { set opt($k) $v }
 
 set sb [yaml::yaml2dict -file [file join $root spec sample_branch.yaml]]
-proc fmt {v} { expr {[string is double -strict $v] ? [format %.4g $v] : $v} }
+source [file join $root scripts spec_lib.tcl]
 
-# margin of one value: distance to the nearest limit, negative when it misses
-proc margin {row v} {
-    set m Inf
-    if {[dict exists $row max]} { set m [expr {min($m, [dict get $row max] - $v)}] }
-    if {[dict exists $row min]} { set m [expr {min($m, $v - [dict get $row min])}] }
-    return $m
-}
-proc limit_text {row} {
-    set t {}
-    if {[dict exists $row min]} { lappend t ">= [dict get $row min]" }
-    if {[dict exists $row max]} { lappend t "<= [dict get $row max]" }
-    return [join $t ", "]
-}
 # condition keys that say nothing about the corner
 set noise_keys {N filename templates root simpath DUT_name netlist_source jobs DUT_path PDK_ROOT PDK include_DUT random}
 
@@ -34,24 +21,15 @@ lappend out "# sample_branch — measured" ""
 lappend out "Limits from spec/sample_branch.yaml; values from CACE on each netlist source." ""
 lappend out "| row | unit | limit | brief | source | runs | worst | at | margin | status |"
 lappend out "|---|---|---|---|---|---|---|---|---|---|"
-set base [dict get $sb sources]
-set sources $base
-foreach r [dict get $sb rows] {
-    if {[dict exists $r also]} { foreach s [dict get $r also] { if {$s ni $sources} { lappend sources $s } } }
-}
+set sources [spec_sources $sb]
 foreach src $sources {
-    set f [file join $opt(-results) sample_branch.$src.json]
-    set res {}
-    if {[file exists $f]} {
-        set fh [open $f]; set lst [json::json2dict [read $fh]]; close $fh
-        foreach e $lst { dict set res "[dict get $e param].[dict get $e result]" $e }
-    }
+    set res [load_results [file join $opt(-results) sample_branch.$src.json]]
     foreach row [dict get $sb rows] {
         set id [dict get $row id]
-        if {$src ni $base && !([dict exists $row also] && $src in [dict get $row also])} continue
+        if {![row_applies $sb $row $src]} continue
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         if {![dict exists $res $id] || [llength [dict get $res $id values]] == 0} {
-            lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | 0 | missing | | | FAIL |"
+            lappend out "| $id | $unit | [limit_text $row ", "] | [dict get $row brief] | $src | 0 | missing | | | FAIL |"
             continue
         }
         set e [dict get $res $id]
@@ -71,7 +49,7 @@ foreach src $sources {
             }
         }
         set st [expr {$wm >= 0 ? "PASS" : "FAIL"}]
-        lappend out "| $id | $unit | [limit_text $row] | [dict get $row brief] | $src | [llength $vals] | [fmt [lindex $vals $wi]] | [join $at { }] | [fmt $wm] | $st |"
+        lappend out "| $id | $unit | [limit_text $row ", "] | [dict get $row brief] | $src | [llength $vals] | [fmt [lindex $vals $wi]] | [join $at { }] | [fmt $wm] | $st |"
     }
 }
 # every run of every row, so each corner's figure is on record

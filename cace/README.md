@@ -10,7 +10,7 @@ Owner: analog verification. Entry points (mk/cace.mk, included by the top Makefi
 | `make cace-rcx [MODE=ci]` | R+C extraction; works but ~10x slower, not used in CI |
 
 `MODE=full` (default) uses `cace/sample_branch.yaml`; `MODE=ci` uses the datasheet derived from it by
-`scripts/cace_ci_datasheet.py` (PVT tt_27/ss_125/ff_m40, settling at VH 3.0 V, pedestal at 3.6 V, 20
+`scripts/cace_datasheet.py` (which also fills every limit from spec/sample_branch.yaml) (PVT tt_27/ss_125/ff_m40, settling at VH 3.0 V, pedestal at 3.6 V, 20
 mismatch samples, 1000 held noise samples). `CACE_JOBS` (default min(3, nproc)) bounds the parallel
 ngspice runs, `CACE_PARAMS='settling ktc'` runs a subset (rows not run export as pass=false).
 
