@@ -61,13 +61,27 @@ CELL_clkbus            := clkbus
 PARAMS_clkbus          :=
 CELL_clkbus_m3         := clkbus
 PARAMS_clkbus_m3       := n 8 len 120 w 0.3 pitch 1.4 layer m3 between 1 prefix ck
+CELL_mirror_plain      := mirror
+PARAMS_mirror_plain    := type p w 3 l 1 ratios {1 4 1} cascode 0 order {1 1 2 0 2 1 1} nd 0
+CELL_mirror_orderc     := mirror
+PARAMS_mirror_orderc   := w 2 l 2 wc 3 lc 1 ratios {1 1} order {0 1 1 0 1} orderc {0 1 0 1 1 0} nd 0
+CELL_diffpair_nn       := diffpair
+PARAMS_diffpair_nn     := type p pattern cc nf 4 w 2 l 1 nn 4
+MATCH_diffpair_nn      := diffpair
+CELL_mosgroup          := mosgroup
+PARAMS_mosgroup        :=
+CELL_mosgroup_sw       := mosgroup
+PARAMS_mosgroup_sw     := body vss rows {{w 1 l 0.5 fingers {{ph2 op ct S5} {ph1 ct vcm S1} {ph1 vcm cn S2} {ph2 cn on S6}} gates_bottom ph2} {w 2 l 1 fingers {{vb vb vss B1} {vb vss vb B1}}}}
 CELL_sample_branch     := sample_branch
 PARAMS_sample_branch   :=
+CELL_ota               := ota
+PARAMS_ota             :=
 
 LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 guardring_n guardring_double \
                 diffpair diffpair_p_cc diffpair_abab mirror mirror_p mirror_221 clkbus clkbus_m3 \
                 mimratio_taps mimratio_1to32 \
-                mimarray mimarray_3x3 sample_branch
+                mimarray mimarray_3x3 mirror_plain mirror_orderc diffpair_nn mosgroup mosgroup_sw \
+                sample_branch ota
 # cells with a matching proof from extraction (MATCH_<cell>: diffpair | mirror | mimratio)
 MATCH_CELLS := $(foreach c,$(LAYOUT_CELLS),$(if $(MATCH_$(c)),$(c)))
 # cells with a geometric layout check (spec/layout_checks.yaml)
@@ -80,6 +94,8 @@ layout: kit $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 
 # one magic run writes .mag, .gds and .spice; the .gds is the make target
 $(LAYOUT_DIR)/mimratio_taps.gds: spec/interp_l2_design.yaml
+# the OTA reads its device sizes from its schematic
+$(LAYOUT_DIR)/ota.gds: xschem/ota_core.sch xschem/ota_cmfb.sch
 $(LAYOUT_DIR)/%.gds: $(NORGEN_SRC)
 	@scripts/with_kit.sh true
 	@mkdir -p $(LAYOUT_DIR)

@@ -59,6 +59,25 @@ ln -s "$LAYOUT_DIR" "$WS/gds"
 if [ "$SRC" != schematic ] && [ ! -f "$LAYOUT_DIR/$NAME.gds" ] && [ ! -f "$LAYOUT_DIR/$NAME.gds.gz" ]; then
   echo "cace_run: no layout $LAYOUT_DIR/$NAME.gds (build the layout first)" >&2
 fi
+# pex with the schematic's device names (spec key pex_named: true; PEX_NAMED=1
+# forces it): CACE skips its own extraction when netlist/pex/<block>.spice is
+# newer than the layout, and this one comes from the same magic commands but
+# with the benches' device names and the block's subcircuits (scripts/pex_named.sh).
+# tcllib's yaml reads `true` as 1. rcx stays CACE's own extraction.
+if [ "$SRC" = pex ]; then
+  PN=${PEX_NAMED:-$(tclsh "$ROOT/scripts/spec_get.tcl" "$NAME" pex_named)}
+  case "$PN" in
+    1|true|yes)
+      BUILD=$BUILD LAYOUT_DIR=$LAYOUT_DIR "$ROOT/scripts/pex_named.sh" "$NAME" "$WS/netlist/pex/$NAME.spice" || exit 1
+      touch "$WS/netlist/pex/$NAME.spice" ;;
+  esac
+fi
+# rcx with the supply nets' resistance left out (spec key rcx_lumped: the
+# nets; scripts/rcx_lumped.sh says why), the same way: CACE then skips its own
+if [ "$SRC" = rcx ] && [ -n "$(tclsh "$ROOT/scripts/spec_get.tcl" "$NAME" rcx_lumped)" ]; then
+  BUILD=$BUILD LAYOUT_DIR=$LAYOUT_DIR "$ROOT/scripts/rcx_lumped.sh" "$NAME" "$WS/netlist/rcx/$NAME.spice" || exit 1
+  touch "$WS/netlist/rcx/$NAME.spice"
+fi
 
 ARGS=("$WS/cace/$NAME.yaml" -s "$SRC" -j "$CACE_JOBS" --run-path "$RUNS" --no-progress-bar --no-plot --max-runs 5)
 if [ -n "${CACE_PARAMS:-}" ]; then ARGS+=(-p $CACE_PARAMS); fi

@@ -22,6 +22,15 @@ guard ring, for every ring net:
   - contacted along its length: every point of the tap within
     gr_cont_pitch / 2 of a licon;
   - every device of the cell (poly over diff, MiM top plates) lies inside.
+group rings (a block of MOS groups, each ringed), for the ring nets given:
+  - every tap loop of those nets is closed and contacted as above;
+  - every nMOS gate lies inside a p+ ring, every pMOS gate inside an n+ ring
+    in an n-well.
+centroid (a differential pair): the area-weighted centroids of the pair's
+  gates of net a and of net b (fingers with a source on net s) at most
+  limit_um apart in x and in y.
+floorplan: bounding box area (area_max_um2) and aspect printed; each pin
+  label nearest the edge (left/right/top/bottom) it is listed under.
 Exit 0 when every check passes, 1 on a miss, 2 on a usage or tool error.
 """
 import argparse
@@ -44,7 +53,9 @@ LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20)
           "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
           "m5": (72, 20), "capm": (89, 44)}
 LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
-STACK = [("tap", "licon", "li"), ("diff", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "m1"),
+# "sd": diffusion minus gates (source and drain apart, so a MOS does not
+# short its nets)
+STACK = [("tap", "licon", "li"), ("sd", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "m1"),
          ("m1", "via1", "m2"), ("m2", "via2", "m3"), ("m3", "via3", "m4"), ("m4", "via4", "m5")]
 
 
@@ -69,6 +80,8 @@ class Layout:
         self.lay = {}
         for n, (l, d) in LAYERS.items():
             self.lay[n] = self.l2n.make_layer(self.ly.layer(l, d), n)
+        self.lay["sd"] = self.lay["diff"] - self.lay["poly"]
+        self.l2n.register(self.lay["sd"], "sd")
         for lo, cut, hi in STACK:
             self.l2n.connect(self.lay[lo])
             self.l2n.connect(self.lay[cut])
@@ -182,6 +195,39 @@ def closed(reg):
     return len(polys) == 1 and holes >= 1, len(polys), holes
 
 
+def check_loop(L, name, net, ring, r, out):
+    """one tap loop of a ring net: closed on tap, li and metal1, contacted;
+    returns (ok, the region inside it)"""
+    ring_r = db.Region(ring)
+    ok = True
+    for lay in ("tap", "li", "m1"):
+        reg = ring_r if lay == "tap" else L.net_shapes(net, lay).merged().interacting(ring_r)
+        # the part of the layer over the tap ring's outline
+        band = reg & db.Region(ring.bbox()) & ring_r.sized(L.d(0.3))
+        c, pieces, holes = closed(band)
+        if c:
+            out.append(f"  ring {name} {lay}: closed")
+        else:
+            # the gap: the narrowest space in the broken loop (its two facing ends)
+            sp = band.space_check(L.d(5.0))
+            gap = min((L.um(e.distance()) for e in sp.each()), default=float("nan"))
+            out.append(f"  ring {name} {lay}: OPEN ({pieces} pieces, {holes} holes, gap {gap:.3f} um)")
+            ok = False
+    # contacts: every point of the tap ring within half the pitch of a licon
+    pitch = r["gr_cont_pitch"]
+    lic = L.region("licon") & ring_r
+    bare = ring_r - lic.sized(L.d(pitch / 2))
+    good = bare.is_empty()
+    ok &= good
+    out.append(f"  ring {name} contacts: {lic.count()} licons, "
+               f"{'every point within ' + format(pitch / 2, 'g') + ' um of one' if good else 'UNCONTACTED stretch ' + format(L.um(max(p.bbox().width() for p in bare.each()) if bare.count() else 0), '.2f') + ' um'}: "
+               f"{'ok' if good else 'MISS'}")
+    hole = db.Region()
+    for h in range(ring.holes()):
+        hole += db.Region(db.Polygon(list(ring.each_point_hole(h))))
+    return ok, hole
+
+
 def check_ring(L, spec, r, out):
     net = L.net(spec["net"])
     if net is None:
@@ -193,40 +239,115 @@ def check_ring(L, spec, r, out):
         return False
     # the ring is the net's largest tap loop
     ring = max(tap.each(), key=lambda p: p.bbox().area())
-    ring_r = db.Region(ring)
-    ok = True
-    for lay in ("tap", "li", "m1"):
-        reg = ring_r if lay == "tap" else L.net_shapes(net, lay).merged().interacting(ring_r)
-        # the part of the layer over the tap ring's outline
-        band = reg & db.Region(ring.bbox()) & ring_r.sized(L.d(0.3))
-        c, pieces, holes = closed(band)
-        if c:
-            out.append(f"  ring {spec['net']} {lay}: closed")
-        else:
-            # the gap: the narrowest space in the broken loop (its two facing ends)
-            sp = band.space_check(L.d(5.0))
-            gap = min((L.um(e.distance()) for e in sp.each()), default=float("nan"))
-            out.append(f"  ring {spec['net']} {lay}: OPEN ({pieces} pieces, {holes} holes, gap {gap:.3f} um)")
-            ok = False
-    # contacts: every point of the tap ring within half the pitch of a licon
-    pitch = r["gr_cont_pitch"]
-    lic = L.region("licon") & ring_r
-    bare = ring_r - lic.sized(L.d(pitch / 2))
-    good = bare.is_empty()
-    ok &= good
-    out.append(f"  ring {spec['net']} contacts: {lic.count()} licons, "
-               f"{'every point within ' + format(pitch / 2, 'g') + ' um of one' if good else 'UNCONTACTED stretch ' + format(L.um(max(p.bbox().width() for p in bare.each()) if bare.count() else 0), '.2f') + ' um'}: "
-               f"{'ok' if good else 'MISS'}")
+    ok, hole = check_loop(L, spec["net"], net, ring, r, out)
     # devices inside the ring's hole
-    hole = db.Region()
-    for h in range(ring.holes()):
-        hole += db.Region(db.Polygon(list(ring.each_point_hole(h))))
     dev = (L.region("poly") & L.region("diff")) + L.region("capm")
     outside = dev - hole
     good = outside.is_empty()
     ok &= good
     out.append(f"  ring {spec['net']} encloses {dev.merged().count()} device shapes: "
                f"{'all inside' if good else str(outside.merged().count()) + ' OUTSIDE'}: {'ok' if good else 'MISS'}")
+    return ok
+
+
+def check_group_rings(L, spec, r, out):
+    """a block of MOS groups, each in a ring of its own (nets: the ring
+    nets): every tap loop of those nets is a ring (closed, contacted); every
+    MOS gate lies inside one, an nMOS gate (outside the n-well) inside a p+
+    ring, a pMOS gate (in an n-well) inside an n+ ring in an n-well. MiM
+    capacitors sit over field oxide on metal3 and need no ring."""
+    ok = True
+    nwell = L.region("nwell")
+    inside = {"p": db.Region(), "n": db.Region()}
+    loops = 0
+    for name in spec["nets"]:
+        net = L.net(name)
+        if net is None:
+            out.append(f"  ring {name}: no label")
+            ok = False
+            continue
+        for ring in L.net_shapes(net, "tap").merged().each():
+            if ring.holes() == 0:
+                continue
+            loops += 1
+            good, hole = check_loop(L, f"{name}#{loops}", net, ring, r, out)
+            ok &= good
+            # an n+ ring lies in an n-well, a p+ ring does not
+            kind = "n" if (db.Region(ring) - nwell).is_empty() else "p"
+            inside[kind] += hole
+    gates = L.region("poly") & L.region("diff")
+    pmos, nmos = gates & nwell, gates - nwell
+    for what, reg, kind in (("pMOS", pmos, "n"), ("nMOS", nmos, "p")):
+        outside = reg - inside[kind]
+        good = outside.is_empty()
+        ok &= good
+        ring_kind = "n+ ring in an n-well" if kind == "n" else "p+ ring"
+        out.append(f"  {what}: {reg.merged().count()} gate shapes, "
+                   f"{'all inside a ' + ring_kind if good else str(outside.merged().count()) + ' OUTSIDE a ' + ring_kind}: "
+                   f"{'ok' if good else 'MISS'}")
+    out.append(f"  {loops} ring loops on {', '.join(spec['nets'])}")
+    return ok
+
+
+def check_centroid(L, spec, out):
+    """common centroid of a differential pair: the gates of net a and of net
+    b that have a source on net s (the pair's own fingers; devices of the
+    same gate nets elsewhere, e.g. neutralisation, do not count), their
+    area-weighted centroids at most limit_um apart in x and in y"""
+    nets = {k: L.net(spec[k]) for k in ("a", "b", "s")}
+    for k, n in nets.items():
+        if n is None:
+            out.append(f"  centroid: no label {spec[k]}")
+            return False
+    diff = L.region("diff")
+    src = L.net_shapes(nets["s"], "sd").merged()
+    cen = {}
+    for k in ("a", "b"):
+        gates = (L.net_shapes(nets[k], "poly").merged() & diff).merged()
+        gates = db.Region([g for g in gates.each() if not (db.Region(g).sized(1) & src).is_empty()])
+        area = sum(g.area() for g in gates.each())
+        if area == 0:
+            out.append(f"  centroid: no gates of {spec[k]} on {spec['s']}")
+            return False
+        cx = sum(g.area() * g.bbox().center().x for g in gates.each()) / area
+        cy = sum(g.area() * g.bbox().center().y for g in gates.each()) / area
+        cen[k] = (L.um(cx), L.um(cy), gates.count())
+    dx, dy = cen["a"][0] - cen["b"][0], cen["a"][1] - cen["b"][1]
+    lim = float(spec["limit_um"])
+    ok = abs(dx) <= lim + 1e-9 and abs(dy) <= lim + 1e-9
+    out.append(f"  centroid {spec['a']} ({cen['a'][2]} gates) at ({cen['a'][0]:.3f}, {cen['a'][1]:.3f}) um, "
+               f"{spec['b']} ({cen['b'][2]} gates) at ({cen['b'][0]:.3f}, {cen['b'][1]:.3f}) um: "
+               f"apart by dx {dx:+.3f} dy {dy:+.3f} um (limit {lim:g}): {'ok' if ok else 'MISS'}")
+    return ok
+
+
+def check_floorplan(L, spec, out):
+    """area, aspect ratio and pin sides: each pin label's nearest edge of the
+    cell's bounding box must be the side it is listed under"""
+    bb = L.top.dbbox()
+    w, h = bb.width(), bb.height()
+    ok = True
+    area = w * h
+    lim = spec.get("area_max_um2")
+    good = lim is None or area <= lim
+    ok &= good
+    out.append(f"  floorplan: {w:.2f} x {h:.2f} um = {area:.0f} um2 ({area * 1e-6:.4f} mm2)"
+               f"{'' if lim is None else ' (limit ' + format(lim, 'g') + ' um2)'}, aspect {max(w, h) / min(w, h):.2f}"
+               f": {'ok' if good else 'MISS'}")
+    for side, names in spec.get("pins", {}).items():
+        for n in names:
+            if n not in L.labels:
+                out.append(f"  pin {n}: no label: MISS")
+                ok = False
+                continue
+            p = L.labels[n][0][1]
+            x, y = L.um(p.x), L.um(p.y)
+            dist = {"left": x - bb.left, "right": bb.right - x, "bottom": y - bb.bottom, "top": bb.top - y}
+            near = min(dist, key=dist.get)
+            good = near == side
+            ok &= good
+            out.append(f"  pin {n} at ({x:.2f}, {y:.2f}): {dist[near]:.2f} um from the {near} edge "
+                       f"(wanted {side}): {'ok' if good else 'MISS'}")
     return ok
 
 
@@ -251,6 +372,12 @@ def main():
         ok &= check_clock_bus(L, d["clock_bus"], r, out)
     for ring in d.get("rings", []):
         ok &= check_ring(L, ring, r, out)
+    if "group_rings" in d:
+        ok &= check_group_rings(L, d["group_rings"], r, out)
+    if "centroid" in d:
+        ok &= check_centroid(L, d["centroid"], out)
+    if "floorplan" in d:
+        ok &= check_floorplan(L, d["floorplan"], out)
     print("\n".join(out))
     print(f"layout check {a.cell}: {'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1

@@ -14,7 +14,7 @@
 #   rule NAME             (drc) the rule the deck must name
 #   ref_subst {regexp replacement} (lvs) edit the reference netlist instead
 #   note TEXT             printed with the verdict (a tolerance in force, say)
-#   params {generator overrides}        (spec faults drawn by the generator)
+#   params {generator overrides}        (spec and layout faults drawn by the generator)
 #   schematic_subst {regexp replacement} (spec faults in the xschem schematic;
 #                         schematic_file F.sch: in a part of the block instead)
 #   cond {PARAM.NAME=VALUE ...}          (spec faults in a bench condition)
@@ -108,6 +108,17 @@ proc label {name} {
                 puts "fault $name: could not plant the fault"; exit 2
             }
             set gds [file join $dir $cell.gds]
+        }
+        if {[dict exists $spec params]} {
+            # the cell redrawn by its generator with the case's parameters
+            set env(NORGEN_CELL) $cell; set env(NORGEN_NAME) $cell
+            set env(NORGEN_PARAMS) [dict get $spec params]; set env(NORGEN_OUT) $dir/layout
+            file mkdir $dir/layout
+            if {[run sh -c "magic -dnull -noconsole -rcfile $magicrc $root/magic/gen_cell.tcl </dev/null"]} {
+                puts "fault $name: generator refused the parameters"; exit 2
+            }
+            set gds [file join $dir layout $cell.gds]
+            set ref [file join $dir layout $cell.spice]
         }
         if {[dict exists $spec ref_subst]} {
             # the layout stays as signed off; the reference netlist is edited

@@ -14,3 +14,14 @@ cells:
     rings: [{net: b}]
   mirror_p:
     rings: [{net: b}]
+  ota:
+    # every MOS group in its own ring: p+ rings on vss, n+ rings in n-wells on vdd and on the tail
+    group_rings: {nets: [vss, vdd, tail]}
+    # the input pair's common centroid: an adjacent A/B finger swap moves the
+    # centroids 1/8 of a finger pitch (0.16 um) apart, a finger moved by two
+    # or more 0.32 um: the limit lies between (tests/cases/faults/layout_ota_pair_*)
+    centroid: {a: inp, b: inn, s: tail, limit_um: 0.2}
+    # the delay-block floorplan: inputs and bias left, outputs right, clocks,
+    # vcm and vss at the bottom (the clock bus runs under the block), vdd on top
+    floorplan:
+      pins: {left: [inp, inn, iref], right: [outp, outn], bottom: [ph1, ph2, vcm, vss], top: [vdd]}

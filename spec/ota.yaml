@@ -8,7 +8,18 @@
 # the issue or the design file gives it. The design file is
 # spec/interp_l2_design.yaml (tests/ota_vs_design.py holds this file to it).
 block: ota
-sources: [schematic]
+# every row on the schematic and on the C-extracted layout (pex); the loop
+# gain, phase margin and settling rows also on the R+C extraction (rcx)
+sources: [schematic, pex]
+rcx_params: [loopgain, settling]
+# the pex netlist names each device after its schematic device, fingers
+# merged (scripts/pex_named.*): the benches probe devices by name and the
+# CMFB loop bench opens the loop between ota_core and ota_cmfb
+pex_named: true
+# rcx: the resistance of these nets is left out (their capacitance stays):
+# the supply rings' and rails' resistor meshes, 14,300 of the extraction's
+# 14,900 resistors, carry DC only here (scripts/rcx_lumped.sh)
+rcx_lumped: [vdd, vss]
 # the benches sweep the supply (the clocks swing rail to rail with it)
 level: vdd
 
@@ -117,16 +128,19 @@ rows:
     min: 44
     brief: "static HD3 at beta 0.39 falls ~1 dB per dB of edge gain: -68 dB at 47 dB (design iteration), -81 dB at 59.5 dB (docs/ota.md table); 44 dB keeps it near -65 dB, 5 dB inside the binding -60 dB THD"
   - id: loopgain.t0_dB
+    also: [rcx]
     text: Differential loop gain at 1 kHz (flat below the OTA's pole), hold configuration, Tian probe
     unit: dB
     min: 64.9
     brief: "A_min x beta_hold = 2030 x 0.871 (64.9 dB)"
   - id: loopgain.fu_MHz
+    also: [rcx]
     text: Differential unity-loop-gain frequency
     unit: MHz
     min: 16
     brief: "design ugb 19.9 MHz at nominal C; the same gm over the high-C load (+11.5%) gives 17.8; 16 MHz floor (the settling rows bind)"
   - id: loopgain.pm_deg
+    also: [rcx]
     text: Differential phase margin
     unit: deg
     min: 60
@@ -147,16 +161,19 @@ rows:
     max: 30
     brief: "30 mV of the 100 mV saturation margin"
   - id: settling.t_settle_ns
+    also: [rcx]
     text: Settling of a full-scale step (-1 V to +1 V differential) to 1 mV, hold configuration
     unit: ns
     max: 120.5
     brief: "0.1% within the 120.5 ns phase window (design allocation 80.3 ns)"
   - id: settling.e_window_mV
+    also: [rcx]
     text: Error at the end of the phase window
     unit: mV
     max: 1
     brief: "0.1% of 1 V"
   - id: settling.slew_Vus
+    also: [rcx]
     text: Differential slew rate (30% to 70% of the step)
     unit: V/us
     min: 20

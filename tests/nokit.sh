@@ -28,5 +28,7 @@ for how in "-u PDK_ROOT" "PDK_ROOT=$T/nokit" "PDK=nokit"; do
     check "cace_run.sh [$how]"   "${e[@]}" BUILD="$T/build" -- scripts/cace_run.sh sample_branch schematic ci
     check "findings [$how]"      "${e[@]}" -- python3 tests/findings.py "$T/build"
     check "match_check [$how]"   "${e[@]}" -- python3 scripts/match_check.py diffpair tests/cases/none.gds x tests/cases/none.spice "$T/m"
+    check "pex_named [$how]"     "${e[@]}" BUILD="$T/build" -- scripts/pex_named.sh sample_branch "$T/p.spice" "$T/pn"
+    check "rcx_lumped [$how]"    "${e[@]}" BUILD="$T/build" -- scripts/rcx_lumped.sh ota "$T/r.spice" "$T/rl"
 done
 exit $bad

@@ -43,6 +43,10 @@ BLOCKS=$(make -s print-BLOCKS 2>/dev/null)
 for b in $(make -s print-LAID_OUT 2>/dev/null); do
     run_test "lvs_${b}_xschem"      $K make -s lvs-xschem-$b
 done
+# pex netlist with the schematic's device names and subcircuits (scripts/pex_named.sh):
+# a hand-written hierarchical case and every laid-out block; devices and m, C conserved,
+# planted missing finger / unlabelled net / name collision / two-part match must fail
+run_test pex_named                  $K $PY tests/pex_named_check.py "$BUILD" $(make -s print-LAID_OUT 2>/dev/null)
 # geometric sign-off: clock-bus shield coverage and guard rings (spec/layout_checks.yaml)
 for c in $(make -s print-CHECK_CELLS 2>/dev/null); do
     run_test "layout_check_$c"      $K make -s check-$c
@@ -73,6 +77,11 @@ run_test findings                   $K $PY tests/findings.py "$BUILD"
 # the OTA's figures against independent estimates (gm ro, gm/C, slew + one pole,
 # 8kT gamma/3gm, PSRR sign and trend, Pelgrom), and planted x2 / x0.5 / swapped cases caught
 run_test ota_checks                 $K $PY tests/ota_checks.py "$BUILD" schematic
+# ... and on the C-extracted layout (the same estimates from the pex operating points)
+run_test ota_checks_pex             $K $PY tests/ota_checks.py "$BUILD" pex
+# the datasheet's schematic / pex / rcx side by side: each worst recomputed from the
+# results, the shift's sign, planted min-for-max and swapped-source cases caught
+run_test ota_doc_check              $PY tests/ota_doc_check.py "$BUILD"
 # the OTA benches' Tian loop-gain probe against a loop of known gain (both modes)
 run_test tian_probe                 $K python3 tests/tian_probe.py
 # the OTA's spec (operating point, hold network, load, clock plan, gain limits) = the design file

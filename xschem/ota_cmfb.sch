@@ -14,15 +14,15 @@ C {ipin.sym} -400 -200 0 0 {name=p105 lab=ph1}
 C {ipin.sym} -400 -160 0 0 {name=p106 lab=ph2}
 C {iopin.sym} -400 -120 0 0 {name=p107 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1P model=cap_mim_m3_1 W=4 L=4 MF=3 spiceprefix=X}
-N 0 -230 0 -260 {lab=outp}
-C {lab_pin.sym} 0 -260 0 0 {name=l81 sig_type=std_logic lab=outp}
-N 0 -170 0 -140 {lab=vcmfb}
-C {lab_pin.sym} 0 -140 0 0 {name=l82 sig_type=std_logic lab=vcmfb}
+N 0 -230 0 -260 {lab=vcmfb}
+C {lab_pin.sym} 0 -260 0 0 {name=l81 sig_type=std_logic lab=vcmfb}
+N 0 -170 0 -140 {lab=outp}
+C {lab_pin.sym} 0 -140 0 0 {name=l82 sig_type=std_logic lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1N model=cap_mim_m3_1 W=4 L=4 MF=3 spiceprefix=X}
-N 200 -230 200 -260 {lab=outn}
-C {lab_pin.sym} 200 -260 0 0 {name=l83 sig_type=std_logic lab=outn}
-N 200 -170 200 -140 {lab=vcmfb}
-C {lab_pin.sym} 200 -140 0 0 {name=l84 sig_type=std_logic lab=vcmfb}
+N 200 -230 200 -260 {lab=vcmfb}
+C {lab_pin.sym} 200 -260 0 0 {name=l83 sig_type=std_logic lab=vcmfb}
+N 200 -170 200 -140 {lab=outn}
+C {lab_pin.sym} 200 -140 0 0 {name=l84 sig_type=std_logic lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=C2P model=cap_mim_m3_1 W=4 L=4 MF=6 spiceprefix=X}
 N 400 -230 400 -260 {lab=c2pt}
 C {lab_pin.sym} 400 -260 0 0 {name=l85 sig_type=std_logic lab=c2pt}
@@ -202,3 +202,10 @@ C {lab_pin.sym} 620 260 0 0 {name=l119 sig_type=std_logic lab=vcmfb}
 N 620 200 660 200 {lab=vss}
 C {lab_pin.sym} 660 200 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {SC CMFB (book Fig. 6-9(a)): C1 senses the output CM onto vcmfb; C2 takes vcm - vbn in ph1 and sits across C1 in ph2.} 0 -470 0 0 0.25 0.25 {}
+T {C1P/C1N top plates (capm) on vcmfb: the layout draws C1 as one ratioed array with a shared top plate (norgen mimratio), the outputs on the bottom plates} 0 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=CD model=cap_mim_m3_1 W=4 L=4 MF=42 spiceprefix=X}
+N 800 -230 800 -260 {lab=vss}
+C {lab_pin.sym} 800 -260 0 0 {name=l300 sig_type=std_logic lab=vss}
+N 800 -170 800 -140 {lab=vss}
+C {lab_pin.sym} 800 -140 0 0 {name=l301 sig_type=std_logic lab=vss}
+T {CD: the dummy MiM units ringing the three arrays in the layout (top and bottom plates on vss); the layout generator checks the count} 700 -320 0 0 0.2 0.2 {}

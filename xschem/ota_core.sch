@@ -15,10 +15,10 @@ C {iopin.sym} -400 -160 0 0 {name=p106 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p107 lab=vcmfb}
 C {opin.sym} -400 -80 0 0 {name=p108 lab=vbn}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -200 0 0 {name=M9
-W=20
+W=10
 L=1
 nf=1
-mult=18
+mult=36
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -36,10 +36,10 @@ C {lab_pin.sym} 20 -260 0 0 {name=l3 sig_type=std_logic lab=vdd}
 N 20 -200 60 -200 {lab=vdd}
 C {lab_pin.sym} 60 -200 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -200 0 0 {name=M1
-W=20
+W=10
 L=1
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -57,10 +57,10 @@ C {lab_pin.sym} 220 -260 0 0 {name=l7 sig_type=std_logic lab=tail}
 N 220 -200 260 -200 {lab=vdd}
 C {lab_pin.sym} 260 -200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -200 0 0 {name=M2
-W=20
+W=10
 L=1
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -78,10 +78,10 @@ C {lab_pin.sym} 420 -260 0 0 {name=l11 sig_type=std_logic lab=tail}
 N 420 -200 460 -200 {lab=vdd}
 C {lab_pin.sym} 460 -200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -200 0 0 {name=M3
-W=20
+W=10
 L=1
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -99,10 +99,10 @@ C {lab_pin.sym} 620 -260 0 0 {name=l15 sig_type=std_logic lab=n1}
 N 620 -200 660 -200 {lab=tail}
 C {lab_pin.sym} 660 -200 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -200 0 0 {name=M4
-W=20
+W=10
 L=1
 nf=1
-mult=10
+mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -120,10 +120,10 @@ C {lab_pin.sym} 820 -260 0 0 {name=l19 sig_type=std_logic lab=n2}
 N 820 -200 860 -200 {lab=tail}
 C {lab_pin.sym} 860 -200 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 -200 0 0 {name=MN1
-W=20
+W=10
 L=1
 nf=1
-mult=3
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -141,10 +141,10 @@ C {lab_pin.sym} 1020 -260 0 0 {name=l23 sig_type=std_logic lab=n2}
 N 1020 -200 1060 -200 {lab=vdd}
 C {lab_pin.sym} 1060 -200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MN2
-W=20
+W=10
 L=1
 nf=1
-mult=3
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -436,3 +436,25 @@ N 220 400 260 400 {lab=vss}
 C {lab_pin.sym} 260 400 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {core: pMOS pair M1/M2 (well at vdd), p-cascodes M3/M4 (well at the tail node), n-cascodes M5/M6, CMFB-driven loads M7/M8, tail M9; MN1/MN2 cross-coupled overlap capacitors neutralise the Miller capacitance of the pair (book Ch.6 3.4).} 0 -470 0 0 0.25 0.25 {}
 T {bias from iref (4 units MB0): tail MB1/MB2, n-cascode diode MB3/MB4, p-cascode diode MB7 on the tail node (MB8 sink), CMFB reference vbn MB9/MB10.} 0 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -600 0 0 {name=MDP
+W=10
+L=1
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 620 -630 620 -660 {lab=tail}
+C {lab_pin.sym} 620 -660 0 0 {name=l200 sig_type=std_logic lab=tail}
+N 580 -600 540 -600 {lab=vdd}
+C {lab_pin.sym} 540 -600 0 0 {name=l201 sig_type=std_logic lab=vdd}
+N 620 -570 620 -540 {lab=tail}
+C {lab_pin.sym} 620 -540 0 0 {name=l202 sig_type=std_logic lab=tail}
+N 620 -600 660 -600 {lab=vdd}
+C {lab_pin.sym} 660 -600 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {MDP: the input pair's end dummies in its common-centroid layout (gate and well at vdd, drain and source on the tail), one per row end} 500 -700 0 0 0.2 0.2 {}

@@ -11,10 +11,20 @@
 # (gate on `dummy`, default the body) sit at both ends of every row. A gates
 # contact above the row and B gates below (swapped on the second row of cc);
 # every S/D column reaches the tracks on both sides, so both gate strips are
-# crossed alike. Pins: ga gb da db s b (names are parameters).
+# crossed alike. nn > 0 adds two rows of cross-coupled neutralisation
+# devices above the pair (book Ch.6: the input pair's Cgd cancelled by
+# devices of the same kind, gate on one input, source and drain both on the
+# other side's drain), nn/2 per device on each, the gate sides swapped
+# between them as on the pair's rows: on a row, fingers of ga on db and of gb
+# on da, ABBA... on the left half and its mirror with A and B swapped on the
+# right (as many da as db columns); on both rows the da track nearest the row
+# above it and db below (a single row, all A left
+# and all B right with da nearest on both sides, left 2.6% between the
+# drains' capacitances).
+# Pins: ga gb da db s b (names are parameters).
 
 proc norgen::diffpair_defaults {} {
-    return {type n w 4.0 l 1.0 nf 4 pattern ABBA nd 1 ga ga gb gb da da db db s s b b dummy {} prefix M}
+    return {type n w 4.0 l 1.0 nf 4 pattern ABBA nd 1 nn 0 ga ga gb gb da da db db s s b b dummy {} prefix M}
 }
 
 # The rows of a pattern, as lists of A/B fingers. Fingers come in pairs
@@ -60,6 +70,8 @@ proc norgen::diffpair_check {params} {
         check_mos_group diffpair $type $w $l
         check_int diffpair nf $nf 1 64
         check_int diffpair nd $nd 0 4
+        check_int diffpair nn $nn 0 32
+        if {$nn % 2} { error "norgen::diffpair: parameter nn=$nn must be even (two neutralisation rows, gate sides swapped)" }
         foreach n {ga gb da db s b} { check_net diffpair $n [set $n] }
         if {$dummy ne ""} { check_net diffpair dummy $dummy }
         if {[llength [lsort -unique [list $ga $gb $da $db $s $b]]] != 6} {
@@ -127,7 +139,29 @@ proc norgen::diffpair_draw {params} {
             sd_side {} sd_both 1 order [list $ga $gb $dnet $da $db $s]]
         incr r
     }
-    set res [mos_group $type $rows $b $prefix]
+    if {$nn > 0} {
+        # two rows of nn/2 per device (the gate sides swapped on the second,
+        # as on the pair's rows, so each gate net has as many tracks on each
+        # side); on a row ABBA... on the left half and its mirror with A and
+        # B swapped on the right
+        set half [dp_seq ABBA [expr {$nn / 2}]]
+        set seq [concat $half [string map {A B B A} [lreverse $half]]]
+        foreach {up dn ou ob} [list $ga $gb [list $ga $gb $da $db] [list $ga $gb $db $da] \
+                                    $gb $ga [list $gb $ga $da $db] [list $gb $ga $db $da]] {
+            set fingers {}; set names {}
+            foreach x $seq {
+                lappend fingers [expr {$x eq "A" ? [list $ga $db $db] : [list $gb $da $da]}]
+                lappend names N$x
+            }
+            lappend rows [dict create w $w l $l fingers $fingers names $names \
+                gate_side [dict create $up top $dn bottom] sd_side {} sd_both 1 order $ou order_bot $ob]
+        }
+    }
+    # straps in the order dnet ga da db gb s: each gate and each drain strap
+    # between two others, mirrored (A <-> B), the ends (rows, ring) on the
+    # dummy gates and the source, so the two sides see the same couplings
+    # (another order leaves up to 5% between the gates' or the drains' C)
+    set res [mos_group $type $rows $b $prefix [list $dnet $ga $da $db $gb $s]]
     # pins on the left end of each net's first track
     set i 1
     foreach n [list $ga $gb $da $db $s] {

@@ -190,6 +190,9 @@ proc norgen::mimratio_draw {params} {
     set p1 [expr {$v1 + 2*[rule via1_menc]}]
     set p2 [expr {$v2 + 2*[rule via2_menc]}]
     set tp [expr {$p1 + [rule m1_sp]}]
+    # bus pitch: room for a via2 landing on any bus (a block takes a bus up
+    # to metal3 where it meets its routing)
+    set tpb [expr {max($p1, $p2) + [rule m2_sp]}]
     set tab [expr {$p2 + [rule mimr_tab_ext]}]
     # channel left of every column: the tab plus the bottom-plate spacing,
     # or the tracks plus the via2 landing, whichever is wider
@@ -323,7 +326,7 @@ proc norgen::mimratio_draw {params} {
         for {set k 0} {$k < $K} {incr k} {
             if {![dict exists $trk "$c,$k"]} continue
             set xt [expr {$chan0 + [rule m1_sp] + $tp/2.0 + $k*$tp}]
-            set yb [expr {$ybus0 - $k*$tp}]
+            set yb [expr {$ybus0 - $k*$tpb}]
             paint m1 [expr {$xt - $p1/2.0}] [expr {$yb - $p1/2.0}] [expr {$xt + $p1/2.0}] [expr {[dict get $trk "$c,$k"] + $p1/2.0}]
             via via1 [list [expr {$xt - $v1/2.0}] [expr {$yb - $v1/2.0}] [expr {$xt + $v1/2.0}] [expr {$yb + $v1/2.0}]]
         }
@@ -333,22 +336,31 @@ proc norgen::mimratio_draw {params} {
     set bx0 [expr {$xf - $enc - $chan}]
     set bx1 [expr {$xl - $enc}]
     for {set k 0} {$k < $K} {incr k} {
-        set yb [expr {$ybus0 - $k*$tp}]
+        set yb [expr {$ybus0 - $k*$tpb}]
         paint m2 $bx0 [expr {$yb - $p1/2.0}] $bx1 [expr {$yb + $p1/2.0}]
         pin [lindex $nets $k] m2 [expr {$bx0 + 0.3}] $yb [expr {$k + 1}]
     }
     # the dummy ring's metal3 down to the dummy net's bus, left of the other
     # buses: via stack in the ring's outer margin, metal1 down
     set xj [expr {$bx0 - 1.0}]
-    set ybd [expr {$ybus0 - [lsearch -exact $nets $dummy]*$tp}]
+    set ybd [expr {$ybus0 - [lsearch -exact $nets $dummy]*$tpb}]
     set yr [expr {$oy0 + [rule m3_pad]/2.0}]
     paint m2 [expr {$xj - $p1/2.0}] [expr {$ybd - $p1/2.0}] $bx0 [expr {$ybd + $p1/2.0}]
     via via1 [list [expr {$xj - $v1/2.0}] [expr {$ybd - $v1/2.0}] [expr {$xj + $v1/2.0}] [expr {$ybd + $v1/2.0}]]
     paint m1 [expr {$xj - $p1/2.0}] [expr {$ybd - $p1/2.0}] [expr {$xj + $p1/2.0}] [expr {$yr + $p1/2.0}]
     via_stack $xj $yr 1 3
     pin $top m5 [expr {$xa + $w/2.0}] $ym5 [expr {$K + 1}]
-    set ybot [expr {$ybus0 - ($K - 1)*$tp - $p1/2.0}]
+    set ybot [expr {$ybus0 - ($K - 1)*$tpb - $p1/2.0}]
     set offs [dict get $place offsets]
+    # where a block connects: each net's bus (y, x ends) and the top plate's
+    # metal5 bar (y, the array's outer x edges, the bar's x ends), placed
+    set buses [dict create]
+    for {set k 0} {$k < $K} {incr k} {
+        lassign [xrect $bx0 [expr {$ybus0 - $k*$tpb}] $bx1 [expr {$ybus0 - $k*$tpb}]] a yy b -
+        dict set buses [lindex $nets $k] [list $yy $a $b]
+    }
+    lassign [xrect $ox0 $ym5 $ox1 $ym5] a yy b -
+    lassign [xrect [expr {$xa + $w/2.0 - $hm5}] $ym5 [expr {$xb + $w/2.0 + $hm5}] $ym5] c - d -
     return [dict create pins [concat $nets [list $top]] lines [concat $comments $lines] \
-        bbox [xrect $ox0 $ybot $ox1 $oy1] place $place]
+        bbox [xrect $ox0 $ybot $ox1 $oy1] place $place buses $buses topbar [list $yy $a $b $c $d] topnet $top]
 }

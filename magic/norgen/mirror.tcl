@@ -13,7 +13,7 @@
 # Pins: s g gc d0 .. d<n-1> b (names are parameters: dprefix, xprefix).
 
 proc norgen::mirror_defaults {} {
-    return {type n w 2.0 l 2.0 wc {} lc {} ratios {1 1} nu 2 order {} nd 1
+    return {type n w 2.0 l 2.0 wc {} lc {} ratios {1 1} nu 2 order {} orderc {} cascode 1 nd 1
             s s g g gc gc dprefix d xprefix x b b dummy {} prefix M}
 }
 
@@ -26,33 +26,43 @@ proc norgen::mirror_check {params} {
         if {[catch {llength $ratios} nb] || $nb < 2} {
             error "norgen::mirror: parameter ratios='$ratios' must list two or more branch ratios (reference first)"
         }
-        foreach r $ratios { check_int mirror ratios $r 1 32 }
+        foreach r $ratios { check_int mirror ratios $r 1 64 }
         check_int mirror nu $nu 1 16
         check_int mirror nd $nd 0 4
         foreach n {s g gc b} { check_net mirror $n [set $n] }
         check_net mirror dprefix $dprefix
         check_net mirror xprefix $xprefix
         if {$dummy ne ""} { check_net mirror dummy $dummy }
-        set nets [list $s $g $gc $b]
+        # the source may be the body (the usual tie); every other net is its own
+        set nets [list $s $g $gc]
+        if {$b ne $s} { lappend nets $b }
         for {set i 0} {$i < $nb} {incr i} { lappend nets $dprefix$i $xprefix$i }
         if {[llength [lsort -unique $nets]] != [llength $nets]} {
-            error "norgen::mirror: nets s g gc b and the branch nets must be distinct, got '$nets'"
+            error "norgen::mirror: nets s g gc b and the branch nets must be distinct (b may equal s), got '$nets'"
         }
         set odd 0
         foreach r $ratios { if {($r * $nu) % 2} { incr odd } }
         if {$order eq "" && $odd > 1} {
             error "norgen::mirror: parameter ratios='$ratios' with nu=$nu gives $odd branches with an odd finger count; a common-centroid row allows one (raise nu to 2)"
         }
-        if {$order ne ""} {
+        check_int mirror cascode $cascode 0 1
+        if {$orderc ne "" && !$cascode} {
+            error "norgen::mirror: parameter orderc is for the cascode row; cascode=0 has none"
+        }
+        foreach {key o_} [list order $order orderc $orderc] {
+            if {$o_ eq ""} continue
             set cnt [lrepeat $nb 0]
-            foreach o $order {
+            foreach o $o_ {
                 if {![string is integer -strict $o] || $o < 0 || $o >= $nb} {
-                    error "norgen::mirror: parameter order names branch '$o'; branches are 0..[expr {$nb-1}]"
+                    error "norgen::mirror: parameter $key names branch '$o'; branches are 0..[expr {$nb-1}]"
                 }
                 lset cnt $o [expr {[lindex $cnt $o] + 1}]
             }
+            if {0 in $cnt} {
+                error "norgen::mirror: parameter $key leaves branch [lsearch $cnt 0] without a finger"
+            }
             # an explicit order may break the ratio only on purpose: say so in the netlist, not silently
-            dict set p order_counts $cnt
+            dict set p ${key}_counts $cnt
         }
         if {![regexp {^[A-Za-z0-9_]+$} $prefix]} {
             error "norgen::mirror: parameter prefix='$prefix' is not a valid instance name"
@@ -121,14 +131,18 @@ proc norgen::mirror_draw {params} {
     set lc [expr {$lc eq "" ? $l : $lc}]
     set dnet [expr {$dummy eq "" ? $b : $dummy}]
     set ord [expr {$order eq "" ? [mirror_order $ratios $nu] : $order}]
+    set ordc [expr {$orderc eq "" ? $ord : $orderc}]
     set dn {}; set xn {}
     for {set i 0} {$i < $nb} {incr i} { lappend dn $dprefix$i; lappend xn $xprefix$i }
     set rows {}
-    # mirror row: drains x<i>, shared source s; cascode row: source x<i>, drains d<i>
-    foreach {gate drains srcs wr lr tag} [list $g $xn [lrepeat $nb $s] $w $l M $gc $dn $xn $wc $lc C] {
-        set fingers [mirror_fingers $ord $gate $drains $srcs]
+    # mirror row: drains x<i>, shared source s; cascode row: source x<i>,
+    # drains d<i>; without the cascode the mirror row drains d<i>
+    set plan [list $g $xn [lrepeat $nb $s] $w $l M $ord $gc $dn $xn $wc $lc C $ordc]
+    if {!$cascode} { set plan [list $g $dn [lrepeat $nb $s] $w $l M $ord] }
+    foreach {gate drains srcs wr lr tag rord} $plan {
+        set fingers [mirror_fingers $rord $gate $drains $srcs]
         set names {}
-        foreach br $ord { lappend names $tag$br }
+        foreach br $rord { lappend names $tag$br }
         set l0 [lindex $fingers 0 1]
         set r0 [lindex $fingers end 2]
         for {set i 0} {$i < $nd} {incr i} {
@@ -141,7 +155,7 @@ proc norgen::mirror_draw {params} {
         set sside [dict create]
         if {$tag eq "M"} {
             dict set sside $s bottom
-            foreach x $xn { dict set sside $x top }
+            foreach x $drains { dict set sside $x top }
         } else {
             foreach x $xn { dict set sside $x bottom }
             foreach d $dn { dict set sside $d top }
@@ -149,14 +163,17 @@ proc norgen::mirror_draw {params} {
         lappend rows [dict create w $wr l $lr fingers $fingers names $names gate_side $gside sd_side $sside]
     }
     set res [mos_group $type $rows $b $prefix]
-    set pins [concat [list $s $g $gc] $dn]
+    set pins [concat [list $s $g] [expr {$cascode ? [list $gc] : {}}] $dn]
     set i 1
     foreach n $pins {
         pin $n m2 [expr {[dict get $res xleft] + 0.2}] [lindex [dict get $res tracks $n] 0] $i
         incr i
     }
-    mos_body_pin $res $b $i
-    dict set res pins [concat $pins [list $b]]
+    if {$b ne $s} {
+        mos_body_pin $res $b $i
+        lappend pins $b
+    }
+    dict set res pins $pins
     dict set res order $ord
     return $res
 }

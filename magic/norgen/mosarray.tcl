@@ -96,11 +96,11 @@ proc norgen::mos_row_x {fingers l} {
     return [dict create cols $cols gates $gates segs $segs width $x]
 }
 
-# Draw the group. type n|p; rows: list of dicts {w l fingers gate_side sd_side}
+# Draw the group. type n|p; strap_order: see the straps below; rows: list of dicts {w l fingers gate_side sd_side}
 # (gate_side: dict gate net -> top|bottom; sd_side: dict S/D net -> top|bottom);
 # body: body net; model prefix: instance name prefix; names: dict finger key ->
 # device name (for the netlist), given as a list parallel to fingers per row.
-proc norgen::mos_group {type rows body prefix} {
+proc norgen::mos_group {type rows body prefix {strap_order {}}} {
     set d [mos_dims]
     dict with d {}
     set diff [expr {$type eq "n" ? "mvndiff" : "mvpdiff"}]
@@ -146,7 +146,11 @@ proc norgen::mos_group {type rows body prefix} {
             if {$sd in {top both} && $n ni $stop} { lappend stop $n }
             if {$sd in {bottom both} && $n ni $sbot} { lappend sbot $n }
         }
-        foreach v {gtop gbot stop sbot} { set $v [net_order [set $v] $order] }
+        # order_bot: another order below the row (a row whose two drains
+        # take turns nearest the diffusion, top and bottom)
+        set obot [expr {[dict exists $row order_bot] ? [dict get $row order_bot] : $order}]
+        foreach v {gtop stop} { set $v [net_order [set $v] $order] }
+        foreach v {gbot sbot} { set $v [net_order [set $v] $obot] }
         # vertical plan of the row (relative to the diffusion bottom)
         set strip_pitch [expr {$c + $lis}]
         set ybot_strips [expr {-$pcs - $c}]
@@ -251,15 +255,13 @@ proc norgen::mos_group {type rows body prefix} {
                      [expr {$xm + $m1w/2.0}] [expr {max($ys, $yt) + $vpad/2.0}]
             via via1 [list [expr {$xm - $hv}] [expr {$yt - $hv}] [expr {$xm + $hv}] [expr {$yt + $hv}]]
         }
-        # remember tracks in placed coordinates
+        # remember tracks in the group's own coordinates (the row offset
+        # added); they are turned into placed coordinates on return
         dict for {n ys} $rtracks {
-            foreach y $ys {
-                lassign [xpt 0 $y] - yy
-                dict lappend tracks $n $yy
-            }
+            foreach y $ys { dict lappend tracks $n [expr {$y + $off}] }
         }
         set xmax [expr {max($xmax, [dict get $rx width])}]
-        lassign [xpt 0 [expr {$yt0 + ([llength $topnets] - 1)*$tpitch}]] - ytopmost
+        set ytopmost [expr {$yt0 + ([llength $topnets] - 1)*$tpitch + $off}]
         set ybase [expr {$ytopmost + $tpitch}]
         lappend rowx [list $off [dict get $rx width] $w]
         pop_xform
@@ -275,7 +277,10 @@ proc norgen::mos_group {type rows body prefix} {
     dict for {n ys} $tracks { foreach y $ys { lappend ally $y } }
     set y0 [tcl::mathfunc::min {*}$ally]
     set y1 [tcl::mathfunc::max {*}$ally]
-    dict for {n ys} $tracks {
+    # strap_order: the straps' order left to right (a pair puts each gate
+    # strap between mirrored neighbours); nets not named follow as they came
+    foreach n [net_order [dict keys $tracks] $strap_order] {
+        set ys [dict get $tracks $n]
         if {[llength $ys] < 2} continue
         set hw [expr {[rule m3_pad] / 2.0}]
         paint m3 [expr {$xs - $hw}] [expr {$y0 - $hw}] [expr {$xs + $hw}] [expr {$y1 + $hw}]
@@ -313,6 +318,13 @@ proc norgen::mos_group {type rows body prefix} {
         # n-well over the ring's n+ tap with the MV enclosure
         paintr nwell [grow [list $ox0 $oy0 $ox1 $oy1] [expr {[rule nwell_mvtap_enc] - [rule gr_m1_ext]}]]
     }
-    return [dict create lines $lines tracks $tracks bbox [xrect {*}$outer] \
-                ring_inner [xrect {*}$inner] xleft [expr {$ox0 - $ext}] xright [expr {$ox1 + $ext}]]
+    # placed coordinates for the caller (groups are translated or flipped, not turned)
+    set ptracks [dict create]
+    dict for {n ys} $tracks {
+        foreach y $ys { dict lappend ptracks $n [lindex [xpt 0 $y] 1] }
+    }
+    set xa [lindex [xpt [expr {$ox0 - $ext}] 0] 0]
+    set xb [lindex [xpt [expr {$ox1 + $ext}] 0] 0]
+    return [dict create lines $lines tracks $ptracks bbox [xrect {*}$outer] \
+                ring_inner [xrect {*}$inner] xleft [expr {min($xa, $xb)}] xright [expr {max($xa, $xb)}]]
 }

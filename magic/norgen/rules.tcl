@@ -13,6 +13,19 @@
 #   clk_exit        the bounded length where a line leaves the bus unshielded
 #   clk_via_pitch   shield-line vias down to the metal1 sheet (a low-impedance
 #                   tie of the sheet to dvdd along the whole bus)
+# The ota_* entries are the OTA floorplan (magic/norgen/ota.tcl), not DRC minima:
+#   ota_gap       between the groups' rings: more than the n-well spacing of
+#                 wells on different nets (nwell.2a 1.27 um) plus the well's
+#                 overhang of its ring, and room for the ring stubs
+#   ota_chan      from the widest group to the first routing column
+#   ota_col_w     metal3 routing column (the via2 landing 0.37 um fits)
+#   ota_col_pitch column pitch: 0.6 um of metal3 spacing, twice the minimum,
+#                 halves the column-to-column coupling
+#   ota_rail_w    vdd and vss columns: 190 uA worst OTA current over at most
+#                 300 um of metal3 (0.047 ohm/sq) at 2 um is 7 ohm, 1.3 mV;
+#                 current density 0.1 mA/um, far under metal3's limit
+#   ota_top_off   the MiM top plate's metal5 bar runs this far past its array
+#                 to the via stack down to metal2
 # gr_cont_pitch: the layout check's limit on the guard ring's contacts (a
 # licon within half of it from every point of the tap: the ring's own
 # resistance stays far below the substrate's it shunts).
@@ -106,6 +119,13 @@ namespace eval norgen {
         mim_bot_sp       1.20  \
         mimr_bar_w       1.00  \
         mimr_tab_ext     0.30  \
+        \
+        ota_gap          3.00  \
+        ota_chan         1.50  \
+        ota_col_w        0.40  \
+        ota_col_pitch    1.00  \
+        ota_rail_w       2.00  \
+        ota_top_off      1.50  \
         \
         sb_drop          2.00  \
         sb_sw_gap        0.50  \

@@ -48,7 +48,11 @@ Lfn outn inp 1e9
 Vap ap 0 dc 0 ac 1
 Cap ap inp 1
 Can 0 inn 1
-Bf vf 0 V=\{0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
+* the servo is held between the rails: unbounded, Newton may settle on a
+* second DC solution with vcmfb far below ground and the loads off (seen on
+* the R+C-extracted netlist; the transient benches keep the plain servo, as
+* a clamp there stalls the first time step)
+Bf vf 0 V=\{max(0, min(vdd, 0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))))\}
 Lsv x1.vcmfb vf 1e9
 * x2, the delay block's hold configuration (hold capacitor through two
 * switches, load c_l): the noise that the next sample carries
@@ -65,7 +69,7 @@ XCL2n o2n 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 Vz2 vz2 vcm dc 0 ac 1
 Ld2p i2p vz2 1e9
 Ld2n i2n vz2 1e9
-Bf2 vf2 0 V=\{0.9 + 100*((v(o2p)+v(o2n))/2 - v(vcm))\}
+Bf2 vf2 0 V=\{max(0, min(vdd, 0.9 + 100*((v(o2p)+v(o2n))/2 - v(vcm))))\}
 Ls2 x2.vcmfb vf2 1e9
 .control
 set num_threads=1

@@ -52,7 +52,11 @@ Vap ap 0 dc 0 ac 0.5
 Van an 0 dc 0 ac -0.5
 Cap ap inp 1
 Can an inn 1
-Bf vf 0 V=\{0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
+* the servo is held between the rails: unbounded, Newton may settle on a
+* second DC solution with vcmfb far below ground and the loads off (seen on
+* the R+C-extracted netlist; the transient benches keep the plain servo, as
+* a clamp there stalls the first time step)
+Bf vf 0 V=\{max(0, min(vdd, 0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))))\}
 Lsv x1.vcmfb vf 1e9
 .control
 set num_threads=1

@@ -45,7 +45,11 @@ XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 * at vcm as the SC CMFB does in steady state)
 Vip inp vcm dc 0
 Ein inn vcm inp vcm -1
-Bf vf 0 V=\{0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
+* the servo is held between the rails: unbounded, Newton may settle on a
+* second DC solution with vcmfb far below ground and the loads off (seen on
+* the R+C-extracted netlist; the transient benches keep the plain servo, as
+* a clamp there stalls the first time step)
+Bf vf 0 V=\{max(0, min(vdd, 0.9 + 100*((v(outp)+v(outn))/2 - v(vcm))))\}
 Lsv x1.vcmfb vf 1e9
 .control
 set num_threads=1

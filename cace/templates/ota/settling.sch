@@ -70,6 +70,11 @@ Bf vf 0 V=\{vfix + servo*100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv x1.vcmfb vf 1e9
 .ic v(fpoa)=\{vcm-vfs/2\} v(fpia)=\{vcm\} v(fnoa)=\{vcm+vfs/2\} v(fnia)=\{vcm\}
 .ic v(fpob)=\{vcm+vfs/2\} v(fpib)=\{vcm\} v(fnob)=\{vcm-vfs/2\} v(fnib)=\{vcm\}
+* operating point by source stepping, never gmin stepping: on the extracted
+* netlists a gmin-stepped point leaves the tail-bias node vbpt off its
+* solution and the transient stalls there (first step, or 300 ns on under
+* Gear); the schematic's settling moves by under 0.01 ns
+.option noopiter gminsteps=0
 .control
 set num_threads=1
 set numdgt=12

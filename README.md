@@ -7,8 +7,9 @@ SC interpolating filter, L = 2, 4 MS/s in, 8 MS/s out, in the active-delayed-blo
 polyphase form. Today the sign-off path is carried end to end on its smallest
 real piece, `sample_branch` (switches with dummies + common-centroid MiM hold
 capacitors in a guard ring). The filter's OTA, `ota` (telescopic, wide-swing
-bias, SC CMFB), is characterised on its schematic (`docs/ota.md`,
-`docs/ota_design.md`); its layout comes next.
+bias, SC CMFB), is laid out from the primitives and characterised on its
+schematic and on its C- and R+C-extracted layout (`docs/ota.md`,
+`docs/ota_design.md`, `docs/primitives.md`).
 
 ## Two commands
 
@@ -29,7 +30,7 @@ Without a kit every kit test reports `nokit` and the run is not green.
 | path | what |
 |---|---|
 | `analysis/` | the Milestone 1 hand analysis (`make hand-analysis` -> `docs/hand_analysis.md`, `spec/interp_l2_design.yaml`) |
-| `magic/norgen/` | the primitive library (one Tcl namespace `norgen`, rule table in `rules.tcl`): `nswitch`, `guardring` (p+, n-well, double), `mimarray`, `mimratio`, `diffpair`, `mirror` (over the shared MOS group drawer `mosarray.tcl`), `clkbus`, and the block generators; `docs/primitives.md` |
+| `magic/norgen/` | the primitive library (one Tcl namespace `norgen`, rule table in `rules.tcl`): `nswitch`, `guardring` (p+, n-well, double), `mimarray`, `mimratio`, `diffpair`, `mirror`, `mosgroup` (over the shared MOS group drawer `mosarray.tcl`), `clkbus`, and the block generators (`sample_branch`, `ota`); `docs/primitives.md` |
 | `magic/gen_cell.tcl` | batch driver: writes `.mag`, `.gds` and the generator's own netlist |
 | `xschem/` | schematics and symbols of the blocks: `sample_branch`; `ota` (= `ota_core` + `ota_cmfb`) |
 | `cace/` | CACE datasheet `<block>.yaml` per block and its xschem bench templates `templates/<block>/` |

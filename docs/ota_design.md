@@ -31,12 +31,13 @@ no script writes them).
 
 | device | W/L x m | role |
 |---|---|---|
-| M1, M2 | 20/1 x 8 | input pair, pMOS, well at vdd |
-| MN1, MN2 | 20/1 x 3 | neutralisation capacitors (channel off) |
-| M3, M4 | 20/1 x 10 | p-cascodes, well at the tail |
+| M1, M2 | 10/1 x 16 | input pair, pMOS, well at vdd (160 um of W each, drawn as 16 fingers of 10 um) |
+| MN1, MN2 | 10/1 x 6 | neutralisation capacitors (channel off) |
+| M3, M4 | 10/1 x 20 | p-cascodes, well at the tail |
 | M5, M6 | 10/1 x 20 | n-cascodes |
 | M7, M8 | 10/2 x 13 | loads, gate = CMFB output |
-| M9 | 20/1 x 18 | tail, 180 uA by design |
+| M9 | 10/1 x 36 | tail, 180 uA by design (36 fingers of MB2's size) |
+| MDP | 10/1 x 4 | the input pair's end dummies (gate and well at vdd, drain and source on the tail) |
 | MB0 | 10/2 x 4 | iref diode (2.5 uA per unit) |
 | MB1, MB8 | 10/2 x 2 | 5 uA sinks: tail diode branch, p-cascode bias branch |
 | MB2 | 10/1 | tail diode (pMOS unit of M9: ratio 36 in W, 18 in current) |
@@ -45,6 +46,14 @@ no script writes them).
 | MB7 | 3.6/4 | p-cascode bias diode on the tail node |
 | MB10 | 7.7/2 | CMFB reference vbn: a load replica at the loads' current density |
 | S1-S8 | 1/0.5 | CMFB switches (nMOS; the CM levels are 0.9-1.5 V) |
+| CD | 4x4 x 42 MiM | the dummy units ringing the CMFB capacitor arrays (both plates on vss) |
+
+The layout (magic/norgen/ota.tcl) reads these sizes from the schematic: W is
+the finger width, m the finger count. The first sizing had 20 um fingers for
+M1-M4, MN and M9; they are drawn as twice as many 10 um fingers (the same W
+per device, L unchanged), so that every pMOS row has the bias devices' unit
+and the rows line up at about 60 um. C1P/C1N have their top plates on vcmfb
+(the layout's shared-top-plate array).
 
 ## Current against the hand analysis
 

@@ -11,11 +11,13 @@ for every one. Bad parameters fail naming the parameter (`tests/cases/bad_params
 | `nswitch` | nMOS sampling switch with two half-size dummies, li body ring | W 2 L 0.5; W 5 L 1 |
 | `guardring` | contacted ring: `kind p` (p+ substrate tap), `n` (n+ tap in its own n-well, tied to a supply), `double` (p+ inside, n-well ring outside, 0.76 um apart) | p 10x6; p 30x20; n 10x6; double 20x12 |
 | `mimarray` | common-centroid MiM unit array with a dummy ring | 2x4 of 11x11; 3x3 of 8x8 |
-| `diffpair` | pair A/B of `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, shared source, dummies at the row ends, own body ring (pMOS: n+ ring in n-well) | nMOS ABBA nf 4 W 4 L 1; pMOS common-centroid (2 rows) nf 2 W 3 L 1; nMOS ABAB nf 2 W 2 L 0.5 |
-| `mirror` | cascode mirror: mirror row (gate g, shared source s) under a cascode row (gate gc), branches with integer ratios, palindromic common-centroid order | nMOS 1:1 W 2 L 2; pMOS 1:1 W 4 L 1; nMOS 2:2:1 W 3 L 1, cascodes L 0.5 |
+| `diffpair` | pair A/B of `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, shared source, dummies at the row ends, own body ring (pMOS: n+ ring in n-well), optional neutralisation rows | nMOS ABBA nf 4 W 4 L 1; pMOS common-centroid (2 rows) nf 2 W 3 L 1; nMOS ABAB nf 2 W 2 L 0.5; pMOS common-centroid nf 4 W 2 L 1 with nn 4 |
+| `mirror` | cascode mirror: mirror row (gate g, shared source s) under a cascode row (gate gc), branches with integer ratios, palindromic common-centroid order; or the mirror row alone (`cascode 0`); explicit orders per row | nMOS 1:1 W 2 L 2; pMOS 1:1 W 4 L 1; nMOS 2:2:1 W 3 L 1, cascodes L 0.5; pMOS 1:4:1 without cascode; nMOS 1:1 with 5 mirror and 6 cascode fingers |
 | `mimratio` | ratioed common-centroid MiM array: integer unit counts, one common top plate (the summing node), bottom plates of their own, dummy ring | the filter's tap set from `spec/interp_l2_design.yaml` (2, 10, 47, 47, 10, 2 and C_F 78 units of 4x4 um); 1:32 |
 | `clkbus` | clock lines over a metal1 shield sheet tied to `dvdd`, shield lines beside (and between) on the bus layer tied down every 10 um, end taps | 4 lines on m2, 60 um; 8 lines on m3 with shields between, 120 um |
+| `mosgroup` | rows of explicitly placed fingers `{gate left right name}` in one body ring | default; a switch chain over a diode row |
 | `sample_branch` | block: two switches and the hold-capacitor array in a p+ ring | default |
+| `ota` | block: the telescopic OTA from the groups below | default (sizes from `xschem/ota_core.sch`, `ota_cmfb.sch`) |
 
 ## The MOS group drawer (`mosarray.tcl`)
 
@@ -100,9 +102,44 @@ every device inside. Planted faults caught: shield erased under clk1 for 5 um (c
 uncovered), shield vias removed (the sheet floats), a 0.5 um gap cut in sample_branch's ring (open,
 gap 0.500 um).
 
-## What the OTA layout will still need
+## The OTA block (`ota`, issue 11)
 
-- R+C extraction of the groups (source/drain resistance and gradients are not in C extraction).
-- Gate and track widths for the OTA's currents (metal2 tracks are one via pad wide today).
-- Blocks assembled from several groups: the tracks leave each group on metal2 at both sides, and the
-  group's ring is its body tie; a block-level ring and the layout check of issue 8 go around them.
+`magic/norgen/ota.tcl` draws the OTA of `xschem/ota.sch` flat from the primitives, its device
+sizes read from the schematic (W = finger width, m = finger count; the generator refuses a
+schematic whose devices sharing a row disagree, and checks the dummy MiM count CD against the
+arrays it draws). Groups stacked on the vertical centre line, each in its own ring:
+
+| group | primitive | devices |
+|---|---|---|
+| tail | `mirror` (pMOS, `cascode 0`, explicit order) | MB3, M9/2, MB2 (centre), M9/2, MB9 |
+| pair | `diffpair` (pMOS, common centroid on two rows, `nd 1`, `nn 6`) | M1/M2 with end dummies MDP; MN1/MN2 on two rows above |
+| pcas | `mosgroup` (pMOS, ring on the tail) | M3/M4 in ABBA pairs of fingers; MB7 |
+| nload | `mirror` (nMOS, `order`/`orderc`) | M7/M8 (13 fingers each, centroids 1/13 pitch apart) under M5/M6 |
+| bias | `mosgroup` (nMOS) | MB0/MB1/MB8 common centroid; MB4; MB10 |
+| sw | `mosgroup` (nMOS) | the CMFB switches as two chains, P half left, N half right |
+| caps | `mimratio` x 3 | C1 (top plate vcmfb, bottoms outp/outn); C2N; C2P |
+
+Each group's nets leave on its metal2 tracks; a net used by two groups, or a pin, gets a metal3
+column in the left or right channel (inputs and bias left, outputs right, clocks and vcm out at
+the bottom edge, vdd the outer left column, vss the outer right one and a left one for the
+capacitor arrays). The differential nets sit between quiet neighbours (`docs/ota_design.md`).
+Sign-off: DRC, LVS against the generator netlist and against the xschem netlist (sizes, pins),
+`make check-ota` (every ring closed and contacted, every nMOS gate in a p+ ring and every pMOS
+gate in an n+ ring in an n-well, the pair's common centroid within 0.2 um, the floorplan's area,
+aspect ratio and pin sides). Planted faults: a routing column cut (LVS), a metal3 bar 0.295 um
+from the vss column (DRC m3.2; at 0.30 um it passes), the pair drawn with one A finger at the
+row's edge and with two adjacent swaps (the centroid check; one adjacent swap passes).
+
+Primitive additions for it: `mosgroup` (rows of explicitly placed fingers: bias diodes, cascode
+pairs with their own sources, switch chains); `mirror` with `cascode 0` (the mirror row alone),
+`orderc` (the cascode row's own order and finger count) and the source allowed on the body net;
+`diffpair` with `nn` (cross-coupled neutralisation rows) and its straps in the order
+dnet ga da db gb s (each gate and drain strap between two others, mirrored: other orders left up
+to 5% between the two gates' or drains' C); the MOS group drawer keeps its tracks in its own
+coordinates and returns them placed (a group drawn under a translation drew its ring and tracks
+translated twice before); `mimratio` buses at a pitch that takes a via2 on any of them and
+returns where its buses and top-plate bar are.
+
+Not yet: end dummies on the mirrors (the netlist would have to carry them; the mirrors' end
+fingers are the bias legs MB3/MB9 in the tail, nothing in the loads), metal2 tracks sized for
+current (one via pad wide; the largest branch current is 90 uA).
