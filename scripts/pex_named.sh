@@ -13,42 +13,13 @@
 # keeps magic's raw netlist (BLOCK.flat.spice) and log.
 # Exit 0 written; 1 extraction or naming failed; 2 usage; 3 nokit.
 set -u
-if [ $# -lt 2 ] || [ $# -gt 3 ]; then echo "usage: $0 BLOCK OUT [RUN_DIR]" >&2; exit 2; fi
-B=$1
-ROOT=$(cd "$(dirname "$0")/.." && pwd)
-BUILD=${BUILD:-build}
-case "$BUILD" in /*) ;; *) BUILD="$ROOT/$BUILD" ;; esac
-LAYOUT_DIR=${LAYOUT_DIR:-$BUILD/layout}
-case "$LAYOUT_DIR" in /*) ;; *) LAYOUT_DIR="$ROOT/$LAYOUT_DIR" ;; esac
-PDK=${PDK:-sky130A}
-"$ROOT/scripts/with_kit.sh" true || exit 3
-RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
-OUT=$(realpath -m "$2")
-GDS=$LAYOUT_DIR/$B.gds
-[ -f "$GDS" ] || { echo "pex_named: no layout $GDS" >&2; exit 1; }
-SCHEM=${SCHEM_NETLIST:-}
-if [ -z "$SCHEM" ]; then
-    SCHEM=$BUILD/netlist/schematic/$B.spice
-    make -s -C "$ROOT" BUILD="$BUILD" "$SCHEM" >/dev/null || { echo "pex_named: no schematic netlist $SCHEM" >&2; exit 1; }
-fi
-SCHEM=$(realpath "$SCHEM") || exit 2
-RUN=${3:-$BUILD/pexnames/runs/$B.$(date +%Y%m%d-%H%M%S).$$}
-mkdir -p "$RUN" "$(dirname "$OUT")"
-RUN=$(realpath "$RUN")
-cd "$RUN" || exit 2
-rm -rf cace_extfiles "$B.flat.spice"
+TOOL=pex_named RUNSUB=pexnames/runs
+. "$(dirname "$0")/extract_setup.sh"
+rm -f "$B.flat.spice"
 
 # CACE's pex recipe, word for word (only the output path differs)
 cat > extract.tcl <<TCL
-gds flatglob guard_ring_gen*
-gds flatglob vias_gen*
-gds flatglob via_stack*
-gds read $GDS
-load $B
-readspice $SCHEM
-load $B
-select top cell
-expand
+$READ_TCL
 extract path cace_extfiles
 extract do unique
 extract all

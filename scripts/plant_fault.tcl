@@ -71,6 +71,18 @@ proc run_capture {outvar args} {
     return 0
 }
 
+# draw cell NAME with generator GEN and parameters PARAMS into folder OUT
+# (magic/gen_cell.tcl); a refusal is a case error
+proc redraw {name gen cell params out} {
+    global env magicrc root
+    set env(NORGEN_CELL) $gen; set env(NORGEN_NAME) $cell
+    set env(NORGEN_PARAMS) $params; set env(NORGEN_OUT) $out
+    file mkdir $out
+    if {[run sh -c "magic -dnull -noconsole -rcfile $magicrc $root/magic/gen_cell.tcl </dev/null"]} {
+        puts "fault $name: generator refused the parameters"; exit 2
+    }
+}
+
 set kind [dict get $spec kind]
 # the layout cell the case is about (a name in the cell list of mk/layout.mk)
 if {![dict exists $spec cell]} { puts "fault $name: the case names no cell"; exit 2 }
@@ -111,12 +123,7 @@ proc label {name} {
         }
         if {[dict exists $spec params]} {
             # the cell redrawn by its generator with the case's parameters
-            set env(NORGEN_CELL) $cell; set env(NORGEN_NAME) $cell
-            set env(NORGEN_PARAMS) [dict get $spec params]; set env(NORGEN_OUT) $dir/layout
-            file mkdir $dir/layout
-            if {[run sh -c "magic -dnull -noconsole -rcfile $magicrc $root/magic/gen_cell.tcl </dev/null"]} {
-                puts "fault $name: generator refused the parameters"; exit 2
-            }
+            redraw $name $cell $cell [dict get $spec params] $dir/layout
             set gds [file join $dir layout $cell.gds]
             set ref [file join $dir layout $cell.spice]
         }
@@ -155,12 +162,7 @@ proc label {name} {
         set env(CACE_PARAMS) [dict get $spec cace_params]
         if {[dict exists $spec params]} {
             # redraw the block with the mis-sized parameter
-            set env(NORGEN_CELL) $cell; set env(NORGEN_NAME) $cell
-            set env(NORGEN_PARAMS) [dict get $spec params]; set env(NORGEN_OUT) $dir/layout
-            file mkdir $dir/layout
-            if {[run sh -c "magic -dnull -noconsole -rcfile $magicrc $root/magic/gen_cell.tcl </dev/null"]} {
-                puts "fault $name: generator refused the parameters"; exit 2
-            }
+            redraw $name $cell $cell [dict get $spec params] $dir/layout
             set env(LAYOUT_DIR) $dir/layout
         }
         if {[dict exists $spec schematic_subst]} {
@@ -204,12 +206,7 @@ proc label {name} {
     }
     match {
         # draw the cell with the case's parameters, then run its matching proof
-        set env(NORGEN_CELL) [dict get $spec generator]; set env(NORGEN_NAME) $cell
-        set env(NORGEN_PARAMS) [dict get $spec params]; set env(NORGEN_OUT) $dir/layout
-        file mkdir $dir/layout
-        if {[run sh -c "magic -dnull -noconsole -rcfile $magicrc $root/magic/gen_cell.tcl </dev/null"]} {
-            puts "fault $name: generator refused the parameters"; exit 2
-        }
+        redraw $name [dict get $spec generator] $cell [dict get $spec params] $dir/layout
         set py [file join $build venv bin python]
         set extra {}
         if {[dict exists $spec intended]} { set extra [list --intended [dict get $spec intended]] }

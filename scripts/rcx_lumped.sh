@@ -13,41 +13,14 @@
 # Run folder: RUN_DIR, default $BUILD/rcx/runs/BLOCK.<time>.<pid>.
 # Exit 0 written; 1 extraction failed; 2 usage; 3 nokit.
 set -u
-if [ $# -lt 2 ] || [ $# -gt 3 ]; then echo "usage: $0 BLOCK OUT [RUN_DIR]" >&2; exit 2; fi
-B=$1
-ROOT=$(cd "$(dirname "$0")/.." && pwd)
-BUILD=${BUILD:-build}
-case "$BUILD" in /*) ;; *) BUILD="$ROOT/$BUILD" ;; esac
-LAYOUT_DIR=${LAYOUT_DIR:-$BUILD/layout}
-case "$LAYOUT_DIR" in /*) ;; *) LAYOUT_DIR="$ROOT/$LAYOUT_DIR" ;; esac
-PDK=${PDK:-sky130A}
-"$ROOT/scripts/with_kit.sh" true || exit 3
-RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
-OUT=$(realpath -m "$2")
-GDS=$LAYOUT_DIR/$B.gds
-[ -f "$GDS" ] || { echo "rcx_lumped: no layout $GDS" >&2; exit 1; }
-SCHEM=$BUILD/netlist/schematic/$B.spice
-make -s -C "$ROOT" BUILD="$BUILD" "$SCHEM" >/dev/null || { echo "rcx_lumped: no schematic netlist $SCHEM" >&2; exit 1; }
-SCHEM=$(realpath "$SCHEM")
+TOOL=rcx_lumped RUNSUB=rcx/runs
+. "$(dirname "$0")/extract_setup.sh"
 NETS=$(tclsh "$ROOT/scripts/spec_get.tcl" "$B" rcx_lumped)
-RUN=${3:-$BUILD/rcx/runs/$B.$(date +%Y%m%d-%H%M%S).$$}
-mkdir -p "$RUN" "$(dirname "$OUT")"
-RUN=$(realpath "$RUN")
-cd "$RUN" || exit 2
-rm -rf cace_extfiles
 IGN=""
 for n in $NETS; do IGN="${IGN}extresist ignore $n
 "; done
 cat > extract.tcl <<TCL
-gds flatglob guard_ring_gen*
-gds flatglob vias_gen*
-gds flatglob via_stack*
-gds read $GDS
-load $B
-readspice $SCHEM
-load $B
-select top cell
-expand
+$READ_TCL
 flatten ${B}_flat
 load ${B}_flat
 select top cell
