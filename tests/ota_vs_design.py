@@ -7,7 +7,8 @@ and size, switch size), the load MiM (its kit capacitance = the design's
 c_l within 2%), the clock plan (t_phase, t_nonoverlap, t_edge, the window),
 the limits that are design figures (open-loop gain = A_min, loop gain
 = A_min x beta_hold), and that the operating-point bench reads every core
-device (the neutralisation capacitors MN* excepted). Exit 1 on any difference.
+device (the neutralisation capacitors MN* and the layout's end dummies MD*,
+channels off by design, excepted). Exit 1 on any difference.
 """
 import math
 import os
@@ -47,8 +48,8 @@ def main():
     import re
     core = set(re.findall(r"\{name=(M\w+)", open(os.path.join(ROOT, "xschem", "ota_core.sch")).read()))
     opb = set(x.upper()[1:] for x in re.findall(r"let mg_(x\w+) =", open(os.path.join(ROOT, "cace", "templates", "ota", "op.sch")).read()))
-    want = {d for d in core if not d.startswith("MN")}
-    check(opb == want, f"op bench margins over {sorted(opb)}; core devices but MN*: {sorted(want)}")
+    want = {d for d in core if not d.startswith(("MN", "MD"))}
+    check(opb == want, f"op bench margins over {sorted(opb)}; core devices but MN*, MD*: {sorted(want)}")
     import devices  # noqa: E402  (runs ngspice on the kit)
     cl = devices.mim_unit_cap(op["cl_w"], op["cl_w"], rc="nn")
     want = des["ota"]["uses"]["adb_hold"]["c_l"]
