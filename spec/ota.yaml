@@ -115,8 +115,14 @@ rows:
   - id: op.tail_ratio
     text: Tail current over iref (mirror ratio 18 by design; the unit-length tail sees 0.75-1.35 V against its diode's 1.1 V)
     min: 14.4
-    max: 19.8
-    brief: "18, -20% / +10%: the supply current row holds the top"
+    # top raised once (issue 11), 19.8 -> 20.7 (+15%): the layout draws M9
+    # in its diode MB2's 10 um fingers (they were 20 um), so the narrow-width
+    # offset that held the ratio some 5% low is gone, and MB1's channel-length
+    # modulation at 3.6 V (Vds 2.5 V against MB0's 0.9 V) takes the ratio to
+    # 19.8 at fs 125 C; the supply current row (206.5 uA there, limit 250 uA)
+    # still holds the top
+    max: 20.7
+    brief: "18, -20% / +10% (19.8; +15% since issue 11: equal fingers): the supply current row holds the top"
   - id: openloop.a0_dB
     text: Open-loop differential DC gain at zero output (slope of the DC transfer)
     unit: dB
@@ -191,8 +197,8 @@ rows:
   - id: startup.tail_ratio
     text: Tail current over iref after the start-up (the bias found its operating point)
     min: 14.4
-    max: 19.8
-    brief: "the operating-point row's range"
+    max: 20.7
+    brief: "the operating-point row's range (top 19.8 until issue 11, see op.tail_ratio)"
   - id: offset_mc.vos_3sigma_mV
     text: Input-referred offset, |mean| + 3 sigma over fixed-seed mismatch samples
     unit: mV

@@ -124,6 +124,11 @@ def shift(base, other):
     return d, (100.0 * d / abs(base) if base != 0 else None)
 
 
+def all_valued(vals):
+    """every run of a row gave a number"""
+    return all(x is not None and math.isfinite(x) for x in vals)
+
+
 def side_by_side(spec, results):
     """one record per spec row: for every source the row runs on its worst
     run (value, corner, margin, pass) or status `not run`; sources the row
@@ -143,8 +148,10 @@ def side_by_side(spec, results):
                 continue
             i, v, m = w
             vals = e["values"]
+            # judged against spec/ (the one source), not CACE's verdict at run
+            # time: every run has a value and the worst is inside the limit
             rec["src"][s] = {"status": "ok", "worst": v, "index": i, "margin": m, "corner": corner(cond_at(e, i)),
-                             "pass": bool(e.get("pass")) and m >= 0,
+                             "pass": m >= 0 and all_valued(vals),
                              "runs": len(vals), "no_value": sum(1 for x in vals if x is None or not math.isfinite(x)),
                              "run": e.get("run")}
         base = rec["src"]["schematic"]
@@ -288,7 +295,7 @@ def main():
             continue
         i, v, margin_ = w
         L.append(f"| {r['id']} | {v:.4g} {r.get('unit', '')} | {corner(cond_at(e, i))} | {limit_text(r)} | "
-                 f"{margin_:.3g} | {'PASS' if e['pass'] else 'FAIL'} | {r.get('brief', '')} |")
+                 f"{margin_:.3g} | {'PASS' if margin_ >= 0 and all_valued(e['values']) else 'FAIL'} | {r.get('brief', '')} |")
     # every row on each netlist source side by side, and the shift the extraction brings
     results = {s_: load_results(build, s_) for s_ in SOURCES}
     sbs = side_by_side(spec, results)

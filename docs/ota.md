@@ -7,34 +7,69 @@ and its margin to the limit; `brief` is the design or issue figure beside it.
 
 | row | worst | corner | limit | margin | pass | brief / design |
 |---|---|---|---|---|---|---|
-| op.margin_min | 0.1201 V | fs_nn_m40 @ 3 V | >= 0.1 | 0.0201 | PASS | every device Vds - Vdsat >= 100 mV (book Ch.6 3.4) |
-| op.idd | 191.7 uA | fs_nn_125 @ 3.6 V | <= 250 | 58.3 | PASS | hand-analysis budget 148 uA per OTA; 250 uA keeps 7 OTAs and the clocks under 2.3 mA of the binding 3 mA |
-| op.tail_ratio | 14.92  | sf_nn_m40 @ 3 V | 14.4 .. 19.8 | 0.519 | PASS | 18, -20% / +10%: the supply current row holds the top |
-| openloop.a0_dB | 71.51 dB | fs_nn_125 @ 3 V | >= 66.15 | 5.36 | PASS | A_min 2030 (66.15 dB, design ota_gain.a_min) |
-| openloop.a_edge_dB | 59.5 dB | fs_nn_125 @ 3 V | >= 44 | 15.5 | PASS | static HD3 at beta 0.39 falls ~1 dB per dB of edge gain: -68 dB at 47 dB (design iteration), -81 dB at 59.5 dB (docs/ota.md table); 44 dB keeps it near -65 dB, 5 dB inside the binding -60 dB THD |
-| loopgain.t0_dB | 71.36 dB | fs_hh_125 @ 3 V | >= 64.9 | 6.46 | PASS | A_min x beta_hold = 2030 x 0.871 (64.9 dB) |
-| loopgain.fu_MHz | 19.27 MHz | sf_hh_125 @ 3 V | >= 16 | 3.27 | PASS | design ugb 19.9 MHz at nominal C; the same gm over the high-C load (+11.5%) gives 17.8; 16 MHz floor (the settling rows bind) |
-| loopgain.pm_deg | 77.44 deg | fs_ll_125 @ 3 V | >= 60 | 17.4 | PASS | >= 60 deg (design stretch_estimates) |
-| cmfb_loop.t0_dB | 44.88 dB | fs_ll_m40 @ 3.6 V | >= 20 | 24.9 | PASS | 20 dB: the CMFB cuts a CM disturbance of the core tenfold |
-| cmfb_loop.pm_deg | 97.95 deg | ss_hh_m40 @ 3 V | >= 45 | 53 | PASS | >= 45 deg |
-| cm.cm_error_mV | 9.602 mV | sf_nn_m40 @ 3.6 V | <= 30 | 20.4 | PASS | 30 mV of the 100 mV saturation margin |
-| settling.t_settle_ns | 90.85 ns | sf_hh_125 @ 3 V | <= 120.5 | 29.7 | PASS | 0.1% within the 120.5 ns phase window (design allocation 80.3 ns) |
-| settling.e_window_mV | 0.1264 mV | fs_hh_125 @ 3 V | <= 1 | 0.874 | PASS | 0.1% of 1 V |
-| settling.slew_Vus | 28.02 V/us | sf_hh_m40 @ 3 V | >= 20 | 8.02 | PASS | design sr 31.1 V/us is for a half-scale step; for the full-scale step the settling rows bind, 20 V/us catches a halved tail |
+| op.margin_min | 0.1108 V | fs_nn_m40 @ 3 V | >= 0.1 | 0.0108 | PASS | every device Vds - Vdsat >= 100 mV (book Ch.6 3.4) |
+| op.idd | 206.5 uA | fs_nn_125 @ 3.6 V | <= 250 | 43.5 | PASS | hand-analysis budget 148 uA per OTA; 250 uA keeps 7 OTAs and the clocks under 2.3 mA of the binding 3 mA |
+| op.tail_ratio | 19.02  | fs_nn_125 @ 3.6 V | 14.4 .. 20.7 | 1.68 | PASS | 18, -20% / +10% (19.8; +15% since issue 11: equal fingers): the supply current row holds the top |
+| openloop.a0_dB | 70.62 dB | fs_nn_125 @ 3 V | >= 66.15 | 4.47 | PASS | A_min 2030 (66.15 dB, design ota_gain.a_min) |
+| openloop.a_edge_dB | 58.36 dB | fs_nn_125 @ 3 V | >= 44 | 14.4 | PASS | static HD3 at beta 0.39 falls ~1 dB per dB of edge gain: -68 dB at 47 dB (design iteration), -81 dB at 59.5 dB (docs/ota.md table); 44 dB keeps it near -65 dB, 5 dB inside the binding -60 dB THD |
+| loopgain.t0_dB | 70.58 dB | fs_hh_125 @ 3 V | >= 64.9 | 5.68 | PASS | A_min x beta_hold = 2030 x 0.871 (64.9 dB) |
+| loopgain.fu_MHz | 19.97 MHz | ss_hh_125 @ 3 V | >= 16 | 3.97 | PASS | design ugb 19.9 MHz at nominal C; the same gm over the high-C load (+11.5%) gives 17.8; 16 MHz floor (the settling rows bind) |
+| loopgain.pm_deg | 77.03 deg | fs_ll_125 @ 3 V | >= 60 | 17 | PASS | >= 60 deg (design stretch_estimates) |
+| cmfb_loop.t0_dB | 44.33 dB | fs_ll_27 @ 3.6 V | >= 20 | 24.3 | PASS | 20 dB: the CMFB cuts a CM disturbance of the core tenfold |
+| cmfb_loop.pm_deg | 98.63 deg | ss_hh_m40 @ 3 V | >= 45 | 53.6 | PASS | >= 45 deg |
+| cm.cm_error_mV | 17.75 mV | ff_nn_m40 @ 3.6 V | <= 30 | 12.3 | PASS | 30 mV of the 100 mV saturation margin |
+| settling.t_settle_ns | 85.21 ns | sf_hh_125 @ 3 V | <= 120.5 | 35.3 | PASS | 0.1% within the 120.5 ns phase window (design allocation 80.3 ns) |
+| settling.e_window_mV | 0.1321 mV | fs_hh_125 @ 3 V | <= 1 | 0.868 | PASS | 0.1% of 1 V |
+| settling.slew_Vus | 31.36 V/us | sf_hh_m40 @ 3 V | >= 20 | 11.4 | PASS | design sr 31.1 V/us is for a half-scale step; for the full-scale step the settling rows bind, 20 V/us catches a halved tail |
 | startup.t_start_us | 1.125 us | tt_hh_m40 @ 3 V | <= 5 | 3.88 | PASS | start-up without a stable zero-current state; 5 us = 20 clock cycles |
-| startup.cm_error_mV | 9.834 mV | sf_hh_m40 @ 3.6 V | <= 30 | 20.2 | PASS | the CM row's limit |
-| startup.tail_ratio | 15.53  | sf_hh_m40 @ 3 V | 14.4 .. 19.8 | 1.13 | PASS | the operating-point row's range |
-| offset_mc.vos_3sigma_mV | 4.944 mV | tt_mm_nn_27 @ 3 V | <= 8.7 | 3.76 | PASS | 3 x the hand analysis' sigma of an OTA core, 2.9 mV (estimates.offset.sigma_core_ota_v; autozero removes it in the delay blocks) |
-| offset_mc.a0_min_dB | 72.1 dB | ss_mm_nn_125 @ 3 V | >= 66.15 | 5.95 | PASS | A_min 2030 (66.15 dB) |
-| offset_mc.fu_min_MHz | 27.61 MHz | ss_mm_nn_125 @ 3 V | >= 22.8 | 4.81 | PASS | design loop ugb 19.9 MHz / beta_hold 0.871 |
-| noise.en_10k_nV | 31.42 nV | sf_ll_125 @ 3 V | <= 100 | 68.6 | PASS | ~10 x the white density: autozero at 4 MHz cuts 10 kHz by ~36 dB, so this flicker adds < 1% of the white power |
-| noise.en_1m_nV | 10.53 nV | sf_ll_125 @ 3 V | <= 12 | 1.47 | PASS | hand analysis 8.5 nV (27 C), 9.8 (125 C) with gamma 1.6, gm 492 uS; the hold output noise scales with it (116 uV at 10.5 nV), so its 154 uV allocation allows ~13.9 nV: 12 nV keeps 15% |
-| noise.vout_uVrms | 117.5 uV | fs_ll_125 @ 3 V | <= 154 | 36.5 | PASS | the delay blocks' 45% of the 250 uVrms budget (in power, weight 0.88) less their kT/C: 154 uV per block; hand estimate 68 uV |
-| offset_mc.psrr_vdd_10k_dB | 89.57 dB | ss_mm_nn_125 @ 3 V | >= 60 | 29.6 | PASS | 60 dB: 100 mV of supply ripple refers to 100 uV at the input, under the 250 uVrms noise budget (filter stretch row: 40-60 dB expected) |
-| offset_mc.psrr_vdd_1m_dB | 88.69 dB | ss_mm_nn_125 @ 3 V | >= 60 | 28.7 | PASS | 60 dB, as at 10 kHz |
-| offset_mc.psrr_gnd_10k_dB | 103.6 dB | tt_mm_nn_27 @ 3 V | >= 60 | 43.6 | PASS | 60 dB, as from vdd |
-| offset_mc.psrr_gnd_1m_dB | 64.54 dB | tt_mm_nn_27 @ 3 V | >= 60 | 4.54 | PASS | 60 dB, as from vdd |
-| offset_mc.cmrr_dB | 89.51 dB | ss_mm_nn_125 @ 3 V | >= 60 | 29.5 | PASS | 60 dB: a 30 mV input CM shift (the CM row's limit) stays under 30 uV differential |
+| startup.cm_error_mV | 17.67 mV | ff_hh_27 @ 3.6 V | <= 30 | 12.3 | PASS | the CM row's limit |
+| startup.tail_ratio | 19.8  | fs_hh_125 @ 3.6 V | 14.4 .. 20.7 | 0.897 | PASS | the operating-point row's range (top 19.8 until issue 11, see op.tail_ratio) |
+| offset_mc.vos_3sigma_mV | 4.957 mV | tt_mm_nn_27 @ 3 V | <= 8.7 | 3.74 | PASS | 3 x the hand analysis' sigma of an OTA core, 2.9 mV (estimates.offset.sigma_core_ota_v; autozero removes it in the delay blocks) |
+| offset_mc.a0_min_dB | 71.28 dB | ss_mm_nn_125 @ 3 V | >= 66.15 | 5.13 | PASS | A_min 2030 (66.15 dB) |
+| offset_mc.fu_min_MHz | 28.84 MHz | ss_mm_nn_125 @ 3 V | >= 22.8 | 6.04 | PASS | design loop ugb 19.9 MHz / beta_hold 0.871 |
+| noise.en_10k_nV | 31.57 nV | sf_ll_125 @ 3 V | <= 100 | 68.4 | PASS | ~10 x the white density: autozero at 4 MHz cuts 10 kHz by ~36 dB, so this flicker adds < 1% of the white power |
+| noise.en_1m_nV | 10.37 nV | sf_ll_125 @ 3 V | <= 12 | 1.63 | PASS | hand analysis 8.5 nV (27 C), 9.8 (125 C) with gamma 1.6, gm 492 uS; the hold output noise scales with it (116 uV at 10.5 nV), so its 154 uV allocation allows ~13.9 nV: 12 nV keeps 15% |
+| noise.vout_uVrms | 118.9 uV | fs_ll_125 @ 3 V | <= 154 | 35.1 | PASS | the delay blocks' 45% of the 250 uVrms budget (in power, weight 0.88) less their kT/C: 154 uV per block; hand estimate 68 uV |
+| offset_mc.psrr_vdd_10k_dB | 90.97 dB | ss_mm_nn_125 @ 3 V | >= 60 | 31 | PASS | 60 dB: 100 mV of supply ripple refers to 100 uV at the input, under the 250 uVrms noise budget (filter stretch row: 40-60 dB expected) |
+| offset_mc.psrr_vdd_1m_dB | 89.9 dB | ss_mm_nn_125 @ 3 V | >= 60 | 29.9 | PASS | 60 dB, as at 10 kHz |
+| offset_mc.psrr_gnd_10k_dB | 104 dB | tt_mm_nn_27 @ 3 V | >= 60 | 44 | PASS | 60 dB, as from vdd |
+| offset_mc.psrr_gnd_1m_dB | 65.57 dB | tt_mm_nn_27 @ 3 V | >= 60 | 5.57 | PASS | 60 dB, as from vdd |
+| offset_mc.cmrr_dB | 90.78 dB | ss_mm_nn_125 @ 3 V | >= 60 | 30.8 | PASS | 60 dB: a 30 mV input CM shift (the CM row's limit) stays under 30 uV differential |
+
+## Schematic and extracted side by side
+
+Each row's worst run (the value nearest its limit: smallest for a min limit, largest for a max limit, the nearer side for a range) on the schematic, on the C-extracted layout (pex) and, for the rows that also run on the R+C extraction, on rcx; the shift is the extracted worst minus the schematic worst (in % of the schematic's), so a negative shift lowers the figure. The worst corners may differ between sources (last column). `not run`: no result for a source the row runs on (`make check` fails it); `–`: the row does not run on that source. schematic: RUN_2026-12-16_21-49-05 (full form); pex: RUN_2026-12-16_21-59-16 (full form); rcx: RUN_2026-12-16_22-08-47 (full form).
+
+| row | limit | schematic | pex | pex − sch | rcx | rcx − sch | pass sch / pex / rcx | worst corner sch / pex / rcx |
+|---|---|---|---|---|---|---|---|---|
+| op.margin_min | >= 0.1 V | 0.1108 V | 0.1105 V | -0.000232 (-0.209%) | – | – | PASS / PASS / – | fs_nn_m40 @ 3 V / fs_nn_m40 @ 3 V / – |
+| op.idd | <= 250 uA | 206.5 uA | 206.6 uA | +0.022 (+0.0107%) | – | – | PASS / PASS / – | fs_nn_125 @ 3.6 V / fs_nn_125 @ 3.6 V / – |
+| op.tail_ratio | 14.4 .. 20.7 | 19.02 | 19.02 | +0.0019 (+0.00999%) | – | – | PASS / PASS / – | fs_nn_125 @ 3.6 V / fs_nn_125 @ 3.6 V / – |
+| openloop.a0_dB | >= 66.15 dB | 70.62 dB | 70.62 dB | +0.0048 (+0.0068%) | – | – | PASS / PASS / – | fs_nn_125 @ 3 V / fs_nn_125 @ 3 V / – |
+| openloop.a_edge_dB | >= 44 dB | 58.36 dB | 58.39 dB | +0.0303 (+0.0519%) | – | – | PASS / PASS / – | fs_nn_125 @ 3 V / fs_nn_125 @ 3 V / – |
+| loopgain.t0_dB | >= 64.9 dB | 70.58 dB | 67.48 dB | -3.1 (-4.4%) | 66.81 dB | -3.77 (-5.34%) | PASS / PASS / PASS | fs_hh_125 @ 3 V / fs_ll_125 @ 3 V / fs_ll_125 @ 3 V |
+| loopgain.fu_MHz | >= 16 MHz | 19.97 MHz | 18.07 MHz | -1.9 (-9.5%) | 16.59 MHz | -3.38 (-16.9%) | PASS / PASS / PASS | ss_hh_125 @ 3 V / sf_hh_125 @ 3 V / ss_hh_125 @ 3 V |
+| loopgain.pm_deg | >= 60 deg | 77.03 deg | 75.1 deg | -1.94 (-2.52%) | 74.91 deg | -2.12 (-2.75%) | PASS / PASS / PASS | fs_ll_125 @ 3 V / fs_ll_125 @ 3 V / fs_ll_125 @ 3 V |
+| cmfb_loop.t0_dB | >= 20 dB | 44.33 dB | 44.3 dB | -0.0375 (-0.0846%) | – | – | PASS / PASS / – | fs_ll_27 @ 3.6 V / fs_ll_27 @ 3.6 V / – |
+| cmfb_loop.pm_deg | >= 45 deg | 98.63 deg | 103.4 deg | +4.81 (+4.88%) | – | – | PASS / PASS / – | ss_hh_m40 @ 3 V / ss_hh_m40 @ 3 V / – |
+| cm.cm_error_mV | <= 30 mV | 17.75 mV | 14.69 mV | -3.06 (-17.2%) | – | – | PASS / PASS / – | ff_nn_m40 @ 3.6 V / ff_nn_m40 @ 3.6 V / – |
+| settling.t_settle_ns | <= 120.5 ns | 85.21 ns | 86.15 ns | +0.943 (+1.11%) | 89.92 ns | +4.71 (+5.53%) | PASS / PASS / PASS | sf_hh_125 @ 3 V / sf_hh_125 @ 3 V / sf_hh_125 @ 3 V |
+| settling.e_window_mV | <= 1 mV | 0.1321 mV | 0.2054 mV | +0.0732 (+55.4%) | 0.2449 mV | +0.113 (+85.3%) | PASS / PASS / PASS | fs_hh_125 @ 3 V / fs_hh_125 @ 3 V / fs_hh_125 @ 3 V |
+| settling.slew_Vus | >= 20 V/us | 31.36 V/us | 31.37 V/us | +0.0129 (+0.0411%) | 30.27 V/us | -1.09 (-3.47%) | PASS / PASS / PASS | sf_hh_m40 @ 3 V / sf_hh_m40 @ 3 V / sf_hh_m40 @ 3 V |
+| startup.t_start_us | <= 5 us | 1.125 us | 1.125 us | +0 (+0%) | – | – | PASS / PASS / – | tt_hh_m40 @ 3 V / tt_hh_m40 @ 3 V / – |
+| startup.cm_error_mV | <= 30 mV | 17.67 mV | 14.35 mV | -3.32 (-18.8%) | – | – | PASS / PASS / – | ff_hh_27 @ 3.6 V / ff_hh_m40 @ 3.6 V / – |
+| startup.tail_ratio | 14.4 .. 20.7 | 19.8 | 19.65 | -0.157 (-0.793%) | – | – | PASS / PASS / – | fs_hh_125 @ 3.6 V / fs_hh_125 @ 3.6 V / – |
+| offset_mc.vos_3sigma_mV | <= 8.7 mV | 4.957 mV | 4.956 mV | -0.00122 (-0.0246%) | – | – | PASS / PASS / – | tt_mm_nn_27 @ 3 V / tt_mm_nn_27 @ 3 V / – |
+| offset_mc.a0_min_dB | >= 66.15 dB | 71.28 dB | 71.29 dB | +0.0043 (+0.00603%) | – | – | PASS / PASS / – | ss_mm_nn_125 @ 3 V / ss_mm_nn_125 @ 3 V / – |
+| offset_mc.fu_min_MHz | >= 22.8 MHz | 28.84 MHz | 28.35 MHz | -0.497 (-1.72%) | – | – | PASS / PASS / – | ss_mm_nn_125 @ 3 V / ss_mm_nn_125 @ 3 V / – |
+| noise.en_10k_nV | <= 100 nV | 31.57 nV | 31.55 nV | -0.0241 (-0.0763%) | – | – | PASS / PASS / – | sf_ll_125 @ 3 V / sf_ll_125 @ 3 V / – |
+| noise.en_1m_nV | <= 12 nV | 10.37 nV | 10.37 nV | -0.0069 (-0.0665%) | – | – | PASS / PASS / – | sf_ll_125 @ 3 V / sf_ll_125 @ 3 V / – |
+| noise.vout_uVrms | <= 154 uV | 118.9 uV | 120.2 uV | +1.26 (+1.06%) | – | – | PASS / PASS / – | fs_ll_125 @ 3 V / fs_ll_125 @ 3 V / – |
+| offset_mc.psrr_vdd_10k_dB | >= 60 dB | 90.97 dB | 90.92 dB | -0.0447 (-0.0491%) | – | – | PASS / PASS / – | ss_mm_nn_125 @ 3 V / ss_mm_nn_125 @ 3 V / – |
+| offset_mc.psrr_vdd_1m_dB | >= 60 dB | 89.9 dB | 73.89 dB | -16 (-17.8%) | – | – | PASS / PASS / – | ss_mm_nn_125 @ 3 V / ss_mm_nn_125 @ 3 V / – |
+| offset_mc.psrr_gnd_10k_dB | >= 60 dB | 104 dB | 103.2 dB | -0.805 (-0.774%) | – | – | PASS / PASS / – | tt_mm_nn_27 @ 3 V / tt_mm_nn_27 @ 3 V / – |
+| offset_mc.psrr_gnd_1m_dB | >= 60 dB | 65.57 dB | 64.47 dB | -1.09 (-1.67%) | – | – | PASS / PASS / – | tt_mm_nn_27 @ 3 V / tt_mm_nn_27 @ 3 V / – |
+| offset_mc.cmrr_dB | >= 60 dB | 90.78 dB | 90.75 dB | -0.0254 (-0.028%) | – | – | PASS / PASS / – | ss_mm_nn_125 @ 3 V / ss_mm_nn_125 @ 3 V / – |
 
 ## Operating point: Vds - Vdsat of every saturated device (worst corner)
 
@@ -42,15 +77,15 @@ Switches of the CMFB and the neutralisation capacitors MN1/MN2 (channel off) are
 
 | device | type | Vds (V) | Vdsat (V) | Vds - Vdsat (V) | Id (uA) | corner |
 |---|---|---|---|---|---|---|
-| M7 | nfet | 0.222 | 0.102 | 0.120 | 74.0 | fs_nn_m40 @ 3 V |
-| M8 | nfet | 0.222 | 0.102 | 0.120 | 74.0 | fs_nn_m40 @ 3 V |
-| M1 | pfet | 0.281 | 0.134 | 0.147 | 77.4 | sf_nn_m40 @ 3.6 V |
-| M2 | pfet | 0.281 | 0.134 | 0.147 | 77.4 | sf_nn_m40 @ 3.6 V |
-| M9 | pfet | 0.507 | 0.110 | 0.397 | 149.2 | sf_nn_m40 @ 3 V |
-| M5 | nfet | 0.612 | 0.112 | 0.500 | 83.5 | sf_nn_125 @ 3.6 V |
-| M6 | nfet | 0.612 | 0.112 | 0.500 | 83.5 | sf_nn_125 @ 3.6 V |
-| M3 | pfet | 0.740 | 0.170 | 0.570 | 81.1 | fs_nn_125 @ 3 V |
-| M4 | pfet | 0.740 | 0.170 | 0.570 | 81.1 | fs_nn_125 @ 3 V |
+| M7 | nfet | 0.218 | 0.107 | 0.111 | 83.3 | fs_nn_m40 @ 3 V |
+| M8 | nfet | 0.218 | 0.107 | 0.111 | 83.3 | fs_nn_m40 @ 3 V |
+| M1 | pfet | 0.282 | 0.143 | 0.139 | 86.0 | sf_nn_m40 @ 3.6 V |
+| M2 | pfet | 0.282 | 0.143 | 0.139 | 86.0 | sf_nn_m40 @ 3.6 V |
+| M9 | pfet | 0.507 | 0.117 | 0.390 | 165.3 | sf_nn_m40 @ 3 V |
+| M5 | nfet | 0.619 | 0.112 | 0.507 | 85.3 | sf_nn_125 @ 3 V |
+| M6 | nfet | 0.619 | 0.112 | 0.507 | 85.3 | sf_nn_125 @ 3 V |
+| M3 | pfet | 0.735 | 0.177 | 0.559 | 88.3 | fs_nn_125 @ 3 V |
+| M4 | pfet | 0.735 | 0.177 | 0.559 | 88.3 | fs_nn_125 @ 3 V |
 | MB8 | nfet | 0.696 | 0.114 | 0.582 | 5.0 | sf_nn_125 @ 3 V |
 | MB0 | nfet | 0.696 | 0.114 | 0.583 | 10.0 | sf_nn_125 @ 3 V |
 | MB10 | nfet | 0.801 | 0.173 | 0.628 | 5.5 | sf_nn_125 @ 3 V |
@@ -63,7 +98,7 @@ Switches of the CMFB and the neutralisation capacitors MN1/MN2 (channel off) are
 
 ## Noise against the budget
 
-Hold-configuration output noise (switches and OTA, 100 kHz - 10 GHz): worst 117 uVrms differential; the hand analysis' figure for the same part (adb_sw + adb_ota, 27 C) is 68 uVrms. Weighted as the filter weighs a delay block (0.88), it takes 19% of the 250 uVrms budget in power (the delay blocks' allocation, kT/C included, is 45%). gamma = 1 + gm_load/gm_in measured 1.83-1.98 (hand analysis 1.6).
+Hold-configuration output noise (switches and OTA, 100 kHz - 10 GHz): worst 119 uVrms differential; the hand analysis' figure for the same part (adb_sw + adb_ota, 27 C) is 68 uVrms. Weighted as the filter weighs a delay block (0.88), it takes 20% of the 250 uVrms budget in power (the delay blocks' allocation, kT/C included, is 45%). gamma = 1 + gm_load/gm_in measured 1.83-1.99 (hand analysis 1.6).
 
 ## Static HD3 from the open-loop DC transfer
 
@@ -71,36 +106,36 @@ A full-scale sine (1 V amplitude, differential) through the measured transfer, c
 
 | corner | edge gain (dB) | HD3 beta 0.87 (dB) | HD3 beta 0.39 (dB) |
 |---|---|---|---|
-| tt_nn_m40 @ 3 V | 72.3 | -104.0 | -97.0 |
-| tt_nn_27 @ 3 V | 69.2 | -99.2 | -92.3 |
-| tt_nn_125 @ 3 V | 60.5 | -89.3 | -82.4 |
-| ss_nn_m40 @ 3 V | 72.4 | -104.0 | -97.1 |
-| ss_nn_27 @ 3 V | 69.5 | -99.5 | -92.6 |
-| ss_nn_125 @ 3 V | 61.1 | -89.9 | -82.9 |
-| ff_nn_m40 @ 3 V | 72.1 | -103.8 | -96.9 |
-| ff_nn_27 @ 3 V | 68.9 | -98.9 | -91.9 |
-| ff_nn_125 @ 3 V | 59.8 | -88.5 | -81.6 |
-| sf_nn_m40 @ 3 V | 73.0 | -105.0 | -98.0 |
-| sf_nn_27 @ 3 V | 69.7 | -99.9 | -92.9 |
-| sf_nn_125 @ 3 V | 60.4 | -89.5 | -82.5 |
-| fs_nn_m40 @ 3 V | 71.4 | -102.8 | -95.8 |
-| fs_nn_27 @ 3 V | 68.5 | -98.3 | -91.3 |
-| fs_nn_125 @ 3 V | 59.5 | -88.0 | -81.1 |
-| tt_nn_m40 @ 3.6 V | 72.3 | -104.2 | -97.2 |
-| tt_nn_27 @ 3.6 V | 69.2 | -99.5 | -92.5 |
-| tt_nn_125 @ 3.6 V | 60.5 | -89.6 | -82.7 |
-| ss_nn_m40 @ 3.6 V | 72.3 | -104.1 | -97.2 |
-| ss_nn_27 @ 3.6 V | 69.4 | -99.6 | -92.7 |
-| ss_nn_125 @ 3.6 V | 60.8 | -89.9 | -83.0 |
-| ff_nn_m40 @ 3.6 V | 72.1 | -104.2 | -97.2 |
-| ff_nn_27 @ 3.6 V | 69.0 | -99.3 | -92.3 |
-| ff_nn_125 @ 3.6 V | 60.1 | -89.2 | -82.2 |
-| sf_nn_m40 @ 3.6 V | 72.9 | -105.0 | -98.0 |
-| sf_nn_27 @ 3.6 V | 69.5 | -99.8 | -92.9 |
-| sf_nn_125 @ 3.6 V | 59.9 | -89.2 | -82.2 |
-| fs_nn_m40 @ 3.6 V | 71.5 | -103.2 | -96.2 |
-| fs_nn_27 @ 3.6 V | 68.7 | -98.8 | -91.9 |
-| fs_nn_125 @ 3.6 V | 60.7 | -89.6 | -82.6 |
+| tt_nn_m40 @ 3 V | 71.1 | -102.6 | -95.6 |
+| tt_nn_27 @ 3 V | 68.2 | -98.1 | -91.1 |
+| tt_nn_125 @ 3 V | 59.7 | -88.4 | -81.4 |
+| ss_nn_m40 @ 3 V | 71.3 | -102.7 | -95.7 |
+| ss_nn_27 @ 3 V | 68.5 | -98.4 | -91.4 |
+| ss_nn_125 @ 3 V | 60.2 | -89.0 | -82.0 |
+| ff_nn_m40 @ 3 V | 70.8 | -102.3 | -95.3 |
+| ff_nn_27 @ 3 V | 67.8 | -97.6 | -90.7 |
+| ff_nn_125 @ 3 V | 58.9 | -87.5 | -80.5 |
+| sf_nn_m40 @ 3 V | 71.9 | -103.7 | -96.7 |
+| sf_nn_27 @ 3 V | 68.8 | -98.8 | -91.9 |
+| sf_nn_125 @ 3 V | 59.7 | -88.7 | -81.7 |
+| fs_nn_m40 @ 3 V | 70.0 | -101.2 | -94.2 |
+| fs_nn_27 @ 3 V | 67.3 | -97.0 | -90.0 |
+| fs_nn_125 @ 3 V | 58.4 | -86.8 | -79.9 |
+| tt_nn_m40 @ 3.6 V | 71.0 | -102.7 | -95.7 |
+| tt_nn_27 @ 3.6 V | 68.2 | -98.3 | -91.3 |
+| tt_nn_125 @ 3.6 V | 59.7 | -88.7 | -81.7 |
+| ss_nn_m40 @ 3.6 V | 71.1 | -102.7 | -95.8 |
+| ss_nn_27 @ 3.6 V | 68.4 | -98.4 | -91.5 |
+| ss_nn_125 @ 3.6 V | 60.0 | -89.1 | -82.1 |
+| ff_nn_m40 @ 3.6 V | 70.8 | -102.6 | -95.6 |
+| ff_nn_27 @ 3.6 V | 67.8 | -98.0 | -91.0 |
+| ff_nn_125 @ 3.6 V | 59.2 | -88.3 | -81.3 |
+| sf_nn_m40 @ 3.6 V | 71.7 | -103.6 | -96.6 |
+| sf_nn_27 @ 3.6 V | 68.6 | -98.8 | -91.8 |
+| sf_nn_125 @ 3.6 V | 59.2 | -88.4 | -81.4 |
+| fs_nn_m40 @ 3.6 V | 70.1 | -101.5 | -94.6 |
+| fs_nn_27 @ 3.6 V | 67.6 | -97.5 | -90.5 |
+| fs_nn_125 @ 3.6 V | 59.7 | -88.5 | -81.5 |
 
 ![loop gains](ota_loops.png)
 
@@ -109,4 +144,57 @@ A full-scale sine (1 V amplitude, differential) through the measured transfer, c
 ![noise](ota_noise.png)
 
 ![offset](ota_offset.png)
+
+
+## Layout
+
+Every layer of build/layout/ota.gds, all hierarchy levels (KLayout, 900 x 1800 px).
+
+![layout](ota_layout.png)
+
+Floorplan, guard rings and the input pair's common centroid: the output of `$PYTHON_EXE scripts/layout_check.py build/layout/ota.gds ota` (exit 0).
+
+```
+layout check ota (ota.gds)
+  ring vss#1 tap: closed
+  ring vss#1 li: closed
+  ring vss#1 m1: closed
+  ring vss#1 contacts: 114 licons, every point within 0.5 um of one: ok
+  ring vss#2 tap: closed
+  ring vss#2 li: closed
+  ring vss#2 m1: closed
+  ring vss#2 contacts: 346 licons, every point within 0.5 um of one: ok
+  ring vss#3 tap: closed
+  ring vss#3 li: closed
+  ring vss#3 m1: closed
+  ring vss#3 contacts: 534 licons, every point within 0.5 um of one: ok
+  ring vdd#4 tap: closed
+  ring vdd#4 li: closed
+  ring vdd#4 m1: closed
+  ring vdd#4 contacts: 556 licons, every point within 0.5 um of one: ok
+  ring vdd#5 tap: closed
+  ring vdd#5 li: closed
+  ring vdd#5 m1: closed
+  ring vdd#5 contacts: 402 licons, every point within 0.5 um of one: ok
+  ring tail#6 tap: closed
+  ring tail#6 li: closed
+  ring tail#6 m1: closed
+  ring tail#6 contacts: 488 licons, every point within 0.5 um of one: ok
+  pMOS: 128 gate shapes, all inside a n+ ring in an n-well: ok
+  nMOS: 84 gate shapes, all inside a p+ ring: ok
+  6 ring loops on vss, vdd, tail
+  centroid inp (16 gates) at (-1.745, -65.785) um, inn (16 gates) at (-1.745, -65.785) um: apart by dx +0.000 dy +0.000 um (limit 0.2): ok
+  floorplan: 98.44 x 248.99 um = 24511 um2 (0.0245 mm2), aspect 2.53: ok
+  pin inp at (-45.80, -50.62): 8.40 um from the left edge (wanted left): ok
+  pin inn at (-44.80, -50.97): 9.40 um from the left edge (wanted left): ok
+  pin iref at (-43.80, -169.39): 10.40 um from the left edge (wanted left): ok
+  pin outp at (40.44, -164.41): 3.80 um from the right edge (wanted right): ok
+  pin outn at (38.44, -164.41): 5.80 um from the right edge (wanted right): ok
+  pin ph1 at (-47.80, -247.69): 0.30 um from the bottom edge (wanted bottom): ok
+  pin ph2 at (-48.80, -247.69): 0.30 um from the bottom edge (wanted bottom): ok
+  pin vcm at (-46.80, -247.69): 0.30 um from the bottom edge (wanted bottom): ok
+  pin vss at (43.24, -247.69): 0.30 um from the bottom edge (wanted bottom): ok
+  pin vdd at (-53.20, 0.70): 0.30 um from the top edge (wanted top): ok
+layout check ota: PASS
+```
 

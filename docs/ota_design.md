@@ -62,9 +62,10 @@ The hand analysis budgets 0.903 mA for seven OTAs and 0.135 mA of bias,
 Iss/C. The issue's settling row is a full-scale step from one full-scale state
 to the opposite (2 V differential), and the telescopic stage slews each side at
 Iss/2 into its load: with 140 uA of tail the worst corner took 113 ns of the
-120.5 ns window, so the tail is 180 uA. The OTA draws 167-189 uA (CI corners);
-seven of them and the clocks (0.53 mA) come to about 1.9 mA against the binding
-3 mA. The design file's estimate of the supply current (1.57 mA) is therefore
+120.5 ns window, so the tail is 180 uA. The OTA draws up to 206.5 uA (fs,
+125 C, 3.6 V; 190 uA before the layout gave M9 its diode's 10 um fingers, see
+spec/ota.yaml op.tail_ratio); seven of them and the clocks (0.53 mA) come to
+about 2.0 mA against the binding 3 mA. The design file's estimate of the supply current (1.57 mA) is therefore
 0.3 mA low; the filter's supply-current row will measure it.
 
 ## Limits set here (first setting, with the reason)
