@@ -25,6 +25,8 @@ CELL_guardring         := guardring
 PARAMS_guardring       :=
 CELL_guardring_30x20   := guardring
 PARAMS_guardring_30x20 := w 30 h 20
+CELL_mimratio_hold     := mimratio
+PARAMS_mimratio_hold   := w 11 l 11 caps {lp 4 ln 4} tops {lp rp ln rn} grid {2 4}
 CELL_mimarray          := mimarray
 PARAMS_mimarray        :=
 CELL_mimarray_3x3      := mimarray
@@ -79,7 +81,7 @@ PARAMS_ota             :=
 
 LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 guardring_n guardring_double \
                 diffpair diffpair_p_cc diffpair_abab mirror mirror_p mirror_221 clkbus clkbus_m3 \
-                mimratio_taps mimratio_1to32 \
+                mimratio_taps mimratio_1to32 mimratio_hold \
                 mimarray mimarray_3x3 mirror_plain mirror_orderc diffpair_nn mosgroup mosgroup_sw \
                 sample_branch ota
 # cells with a matching proof from extraction (MATCH_<cell>: diffpair | mirror | mimratio)

@@ -19,11 +19,20 @@
 #              tracks meet their net's metal2 bus below the array
 #   dummies    the ring units' metal3 merged into one ring (net `dummy`),
 #              their top plates tied down to it by via3
-# Pins: the capacitors' bottom nets (bus), the top net (metal5), the dummy net.
+#   tops       (optional) a top-plate net of its own for each capacitor (dict
+#              capacitor -> net): independent capacitors, both plates switched
+#              (the delay block's hold capacitors); each unit's top then has a
+#              metal4 strip in its capacitor's slot with a via4 up to a metal5
+#              track over its column, the tracks ending on a metal4 bus per
+#              top net above the array (mimarray's scheme); every cell of the
+#              grid must hold a unit (no free cell: give `grid`)
+#   grid       (optional) {R C}: the active grid's rows and columns
+# Pins: the capacitors' bottom nets (bus), the top net (metal5) or the top
+# nets (metal4 buses), the dummy net.
 # The netlist also lists the placement (`* unit ROW COL CAP` comments).
 
 proc norgen::mimratio_defaults {} {
-    return {w 4.0 l 4.0 caps {a 1 b 32} top top dummy vss prefix C}
+    return {w 4.0 l 4.0 caps {a 1 b 32} top top tops {} grid {} dummy vss prefix C}
 }
 
 proc norgen::mimratio_check {params} {
@@ -42,13 +51,41 @@ proc norgen::mimratio_check {params} {
         check_net mimratio top $top
         check_net mimratio dummy $dummy
         if {$top eq $dummy} { error "norgen::mimratio: nets top and dummy must differ" }
+        if {$grid ne ""} {
+            if {[llength $grid] != 2} { error "norgen::mimratio: parameter grid='$grid' must be {rows columns}" }
+            foreach g $grid { check_int mimratio grid $g 1 64 }
+        }
+        if {$tops ne ""} {
+            if {[catch {dict size $tops}]} { error "norgen::mimratio: parameter tops must be a dict capacitor -> top net" }
+            dict for {c n} $caps {
+                if {![dict exists $tops $c]} { error "norgen::mimratio: parameter tops has no top net for capacitor '$c'" }
+            }
+            dict for {c n} $tops {
+                if {![dict exists $caps $c]} { error "norgen::mimratio: parameter tops names unknown capacitor '$c'" }
+                check_net mimratio "tops $c" $n
+                if {$n eq $dummy || [dict exists $caps $n]} { error "norgen::mimratio: top net '$n' of '$c' is a bottom or the dummy net" }
+            }
+            # one metal5 track slot per top net in every unit (mimarray's rule)
+            set K [dict size $tops]
+            set need [expr {$K*[rule m5_w] + ($K-1)*[rule m5_sp] + 2*[rule mimcc_inset]}]
+            if {$w < $need - 1e-9} {
+                error "norgen::mimratio: parameter w=$w too narrow for $K top-plate tracks (needs >= [g $need] um)"
+            }
+        }
         # room for the column bar and the bottom-plate tab
         set need [expr {[rule mimr_bar_w] + 2*[rule mimcc_inset]}]
         if {$w < $need - 1e-9} { error "norgen::mimratio: parameter w=$w too narrow for the top-plate bar (needs >= [g $need] um)" }
         if {![regexp {^[A-Za-z0-9_]+$} $prefix]} {
             error "norgen::mimratio: parameter prefix='$prefix' is not a valid instance name"
         }
-        dict set p place [mimratio_place $caps]
+        dict set p place [mimratio_place $caps {*}$grid]
+        if {$tops ne ""} {
+            foreach cl [dict get $p place cells] {
+                if {[lindex $cl 2] eq ""} {
+                    error "norgen::mimratio: parameter tops: cell [lrange $cl 0 1] of the grid is free; independent tops need a full grid (parameter grid)"
+                }
+            }
+        }
     }
     return $p
 }
@@ -56,14 +93,18 @@ proc norgen::mimratio_check {params} {
 # Placement: dict with R C cells {r c cap} (cap "" = dummy) and centroid
 # offsets in pitches; refuses (error) a capacitor whose centroid is more
 # than half a pitch off the centre
-proc norgen::mimratio_place {caps} {
+proc norgen::mimratio_place {caps {R0 ""} {C0 ""}} {
     set total 0
     dict for {c n} $caps { incr total $n }
     set nodd 0
     dict for {c n} $caps { if {$n % 2} { incr nodd } }
     set C [expr {int(ceil(sqrt($total)))}]
     set R [expr {int(ceil(double($total) / $C))}]
-    if {$nodd % 2} {
+    if {$R0 ne ""} {
+        # the grid given: it must hold every unit
+        set R $R0; set C $C0
+        if {$R * $C < $total} { error "norgen::mimratio: parameter grid {$R $C} holds [expr {$R*$C}] units, the capacitors need $total" }
+    } elseif {$nodd % 2} {
         # an odd number of odd counts needs the centre cell: odd x odd grid
         if {$C % 2 == 0} { incr C }
         set R [expr {int(ceil(double($total) / $C))}]
@@ -207,6 +248,19 @@ proc norgen::mimratio_draw {params} {
     set lines {}
     set comments {}
     set unitc [list W [num $w] L [num $l] m 1]
+    # own tops: the top nets in order, a track slot each in every unit
+    set topnets {}
+    set slots {}
+    set topext [dict create]
+    if {$tops ne ""} {
+        dict for {c n} $tops { if {$n ni $topnets} { lappend topnets $n } }
+        set KT [llength $topnets]
+        set spitch [expr {[rule m5_w] + [rule m5_sp]}]
+        for {set k 0} {$k < $KT} {incr k} {
+            set sxc [expr {$w/2.0 + ($k - ($KT-1)/2.0) * $spitch}]
+            lappend slots [list [expr {$sxc - [rule m5_w]/2.0}] [expr {$sxc + [rule m5_w]/2.0}]]
+        }
+    }
     # units
     set colbar {}
     set trk [dict create]
@@ -216,13 +270,22 @@ proc norgen::mimratio_draw {params} {
         paint mimcap $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $l}]
         paint m3 [expr {$x0 - $enc}] [expr {$y0 - $enc}] [expr {$x0 + $w + $enc}] [expr {$y0 + $l + $enc}]
         set net [expr {$cap eq "" ? $dummy : $cap}]
-        # top plate: mimcc under the column bar; in the top row it leaves a
-        # window at the unit's centre for the via4 up to the metal5 bar
-        # (magic does not stack via4 on mimcc)
+        set tnet $top
         set xc [expr {$x0 + $w / 2.0}]
         set mx0 [expr {$xc - $bw/2.0 + $cce}]
         set mx1 [expr {$xc + $bw/2.0 - $cce}]
-        if {$r == 0} {
+        if {$tops ne ""} {
+            # own top net: a metal4 strip in the capacitor's slot, via4 up to
+            # its metal5 track over the column (mim_unit_top, as in mimarray)
+            set tnet [dict get $tops $cap]
+            set kt [lsearch -exact $topnets $tnet]
+            lassign [lindex $slots $kt] sx0 sx1
+            set strip [mim_unit_top $x0 $y0 $l $sx0 $sx1]
+            dict lappend topext "$tnet,$c" [list [expr {$x0 + $sx0}] [expr {$x0 + $sx1}] [lindex $strip 3]]
+        } elseif {$r == 0} {
+            # top plate: mimcc under the column bar; in the top row it leaves a
+            # window at the unit's centre for the via4 up to the metal5 bar
+            # (magic does not stack via4 on mimcc)
             set ym [expr {$y0 + $l/2.0}]
             set sep [expr {[rule via4]/2.0 + [rule via3_sp] + [rule mim_v4_cc_sp]}]
             paint mimcc $mx0 [expr {$y0 + $ins}] $mx1 [expr {$ym - $sep}]
@@ -230,7 +293,7 @@ proc norgen::mimratio_draw {params} {
         } else {
             paint mimcc $mx0 [expr {$y0 + $ins}] $mx1 [expr {$y0 + $l - $ins}]
         }
-        dict lappend colbar $c [list $y0 [expr {$y0 + $l}] $xc]
+        if {$tops eq ""} { dict lappend colbar $c [list $y0 [expr {$y0 + $l}] $xc] }
         # bottom plate: tab left into the channel, via2, m2 stub, via1 on the net's track
         set k [lsearch -exact $nets $net]
         set ty [expr {$y0 + $ins + $p2/2.0}]
@@ -246,10 +309,11 @@ proc norgen::mimratio_draw {params} {
         # the track of this net in this channel runs up to its highest unit
         set key "[expr {$c + 1}],$k"
         if {![dict exists $trk $key] || [dict get $trk $key] < $ty} { dict set trk $key $ty }
-        lappend lines [devline "${prefix}_${r}_${c}" [list $top $net] sky130_fd_pr__cap_mim_m3_1 $unitc]
+        lappend lines [devline "${prefix}_${r}_${c}" [list $tnet $net] sky130_fd_pr__cap_mim_m3_1 $unitc]
         lappend comments "* unit $r $c [expr {$cap eq {} ? {-} : $cap}]"
     }
     # column bars (metal4) and the metal5 bar over the top row joining them
+    # (shared top only)
     set ytop [expr {[lindex [_mr_xy 1 1 $px $py $R] 1] + $l - $ins}]
     set hv4 [expr {[rule via4] / 2.0}]
     set ym5 [expr {[lindex [_mr_xy 1 1 $px $py $R] 1] + $l/2.0}]
@@ -263,7 +327,9 @@ proc norgen::mimratio_draw {params} {
     lassign [_mr_xy 1 1 $px $py $R] xa -
     lassign [_mr_xy 1 $C $px $py $R] xb -
     set hm5 [expr {[rule m5_w] / 2.0}]
-    paint m5 [expr {$xa + $w/2.0 - $hm5}] [expr {$ym5 - $hm5}] [expr {$xb + $w/2.0 + $hm5}] [expr {$ym5 + $hm5}]
+    if {$tops eq ""} {
+        paint m5 [expr {$xa + $w/2.0 - $hm5}] [expr {$ym5 - $hm5}] [expr {$xb + $w/2.0 + $hm5}] [expr {$ym5 + $hm5}]
+    }
     # dummy ring: units around the grid, metal3 merged, tops tied down by via3
     set mar [rule mim_m3_margin]
     lassign [_mr_xy 0 0 $px $py $R] rx0 ry1
@@ -349,7 +415,39 @@ proc norgen::mimratio_draw {params} {
     via via1 [list [expr {$xj - $v1/2.0}] [expr {$ybd - $v1/2.0}] [expr {$xj + $v1/2.0}] [expr {$ybd + $v1/2.0}]]
     paint m1 [expr {$xj - $p1/2.0}] [expr {$ybd - $p1/2.0}] [expr {$xj + $p1/2.0}] [expr {$yr + $p1/2.0}]
     via_stack $xj $yr 1 3
-    pin $top m5 [expr {$xa + $w/2.0}] $ym5 [expr {$K + 1}]
+    set ytopx $oy1
+    set topbuses [dict create]
+    if {$tops eq ""} {
+        pin $top m5 [expr {$xa + $w/2.0}] $ym5 [expr {$K + 1}]
+    } else {
+        # own tops: a metal4 bus per top net above the ring, stacked outward;
+        # each column's metal5 track of a net runs from its units up to it
+        set mbw [rule mim_bus_w]
+        set mbp [expr {$mbw + [rule mim_bus_sp]}]
+        set tbx0 [expr {$xa + [lindex $slots 0 0] - [rule mim_bus_ovh]}]
+        set tbx1 [expr {$xb + [lindex $slots end 1] + [rule mim_bus_ovh]}]
+        set k 0
+        foreach tn $topnets {
+            set by0 [expr {$oy1 + [rule mim_bus_gap] + $k*$mbp}]
+            set by1 [expr {$by0 + $mbw}]
+            paint m4 $tbx0 $by0 $tbx1 $by1
+            dict for {key segs} $topext {
+                lassign [split $key ,] n c
+                if {$n ne $tn} continue
+                set ylo [tcl::mathfunc::min {*}[lmap sg $segs {lindex $sg 2}]]
+                lassign [lindex $segs 0] sx0 sx1
+                # from the lowest unit's strip top (its via4 window is below) up to the bus
+                set ylo [tcl::mathfunc::min {*}[lmap sg $segs {expr {[lindex $sg 2] - $l + 2*$ins}}]]
+                paint m5 $sx0 $ylo $sx1 $by1
+                via via4 [grow [list $sx0 $by0 $sx1 $by1] -[rule via4_m4enc]]
+            }
+            pin $tn m4 [expr {$tbx0 + 0.5}] [expr {($by0 + $by1) / 2.0}] [expr {$K + 1 + $k}]
+            lassign [xrect $tbx0 $by0 $tbx1 $by1] a b c d
+            dict set topbuses $tn [list [expr {($b + $d) / 2.0}] $a $c]
+            set ytopx $by1
+            incr k
+        }
+    }
     set ybot [expr {$ybus0 - ($K - 1)*$tpb - $p1/2.0}]
     set offs [dict get $place offsets]
     # where a block connects: each net's bus (y, x ends) and the top plate's
@@ -361,6 +459,8 @@ proc norgen::mimratio_draw {params} {
     }
     lassign [xrect $ox0 $ym5 $ox1 $ym5] a yy b -
     lassign [xrect [expr {$xa + $w/2.0 - $hm5}] $ym5 [expr {$xb + $w/2.0 + $hm5}] $ym5] c - d -
-    return [dict create pins [concat $nets [list $top]] lines [concat $comments $lines] \
-        bbox [xrect $ox0 $ybot $ox1 $oy1] place $place buses $buses topbar [list $yy $a $b $c $d] topnet $top]
+    set tpins [expr {$tops eq "" ? [list $top] : $topnets}]
+    return [dict create pins [concat $nets $tpins] lines [concat $comments $lines] \
+        bbox [xrect $ox0 $ybot $ox1 $ytopx] place $place buses $buses topbar [list $yy $a $b $c $d] topnet $top \
+        topbuses $topbuses]
 }
