@@ -466,7 +466,16 @@ proc norgen::ota_draw {params} {
         ota_label $n m2 [expr {[lindex $c 2] + 0.2}] [lindex $c 1]
     }
     set pinorder [lsort -command [list apply {{d a b} {expr {[dict get $d $a] - [dict get $d $b]}}} $pins] [dict keys $pins]]
-    return [dict create pins $pinorder lines $lines bbox [xrect $xmin $ybot $xmax $ytop] place $place]
+    # cols: every routing column (net,side -> x, width, y0, y1), placed, so a
+    # block that draws the OTA inside it can land on the OTA's pins
+    set pcols [dict create]
+    dict for {k v} $col {
+        lassign $v xc w y0 y1
+        lassign [xpt $xc $y0] pxc py0
+        lassign [xpt $xc $y1] - py1
+        dict set pcols $k [list $pxc $w [expr {min($py0, $py1)}] [expr {max($py0, $py1)}]]
+    }
+    return [dict create pins $pinorder lines $lines bbox [xrect $xmin $ybot $xmax $ytop] place $place cols $pcols]
 }
 
 # a net label that is not a port (names an internal net for extraction)
