@@ -27,6 +27,7 @@ CELL_guardring_30x20   := guardring
 PARAMS_guardring_30x20 := w 30 h 20
 CELL_mimratio_hold     := mimratio
 PARAMS_mimratio_hold   := w 11 l 11 caps {lp 4 ln 4} tops {lp rp ln rn} grid {2 4}
+MATCH_mimratio_hold    := mimtops
 CELL_mimarray          := mimarray
 PARAMS_mimarray        :=
 CELL_mimarray_3x3      := mimarray

@@ -15,6 +15,12 @@ KIND mirror: pins (s g gc d0 .. dn b). Reference current 20 uA into d0 with
   beyond g (wide-swing bias); every other branch's drain held at V(d0) by a
   bench VCVS: I(d_i)/I(d0) must equal ratios[i]/ratios[0] within 0.5%. The
   same with the other drains 1 V above d0 is printed: the cascode's job.
+KIND mimtops: a mimratio array whose capacitors have top plates of their own
+  (parameters caps and tops): each capacitor's C between its two plates over
+  the average unit's against its unit count (0.5%), and the parasitic C of
+  each top plate to everything but its own bottom plate, capacitors of equal
+  count alike within 1% or 0.2 fF (the virtual-ground side: it sets the
+  feedback factor of a delay block's branch).
 The corner is fixed: tt, 27 C (scripts/corners.py include). Extraction by
 magic/pex_cell.tcl (capacitance and coupling, cthresh 0), as sample_branch's.
 Exit 0 when the check passes, 1 when it fails, 2 on a tool error, 3 nokit.
@@ -226,15 +232,55 @@ def mimratio(pex, cell, pins, intended, ref, run, tol_file):
     return ok
 
 
+def mimtops(pex, cell, pins, caps, tops, run):
+    """independent capacitors: plate-to-plate C against the unit counts, and
+    the top plates' parasitics alike"""
+    missing = [n for n in list(caps) + list(tops.values()) if n not in pins]
+    if missing:
+        print(f"match_check: nets {missing} are not the cell's pins {pins}")
+        sys.exit(2)
+    src = "\n".join(f"V{n} {n} 0 dc 0 ac 0" for n in pins)
+    ctl = ["ac lin 1 1meg 1meg"]
+    for b, t in tops.items():
+        # top driven: the current out of the bottom's source is C(b, t); the
+        # top's own source current less that is its parasitic to the rest
+        ctl += [f"alter @V{t}[acmag] = 1", "ac lin 1 1meg 1meg",
+                f"let cb = imag(i(V{b})) / (2 * pi * 1e6)", f"echo MEAS c_{b} $&cb",
+                f"let ct = imag(-i(V{t})) / (2 * pi * 1e6) - cb", f"echo MEAS p_{t} $&ct",
+                f"alter @V{t}[acmag] = 0"]
+    deck = (f"* own-top capacitors: {cell}\n.include pvt.spice\n.include {pex}\nX1 {' '.join(pins)} {cell}\n{src}\n"
+            ".control\nset num_threads=1\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    v = ngspice(run, "mim_tops", deck)
+    unit = sum(v[f"c_{b}"] for b in caps) / sum(caps.values())
+    ok = True
+    print(f"unit (average) {unit * 1e15:.3f} fF; ratio tolerance {RATIO_TOL * 100:.1f}%, top parasitics of equal capacitors within 1% or 0.2 fF")
+    for b, n in caps.items():
+        c = v[f"c_{b}"]
+        err = c / unit / n - 1
+        good = ratio_ok(err, RATIO_TOL)
+        ok &= good
+        print(f"{b} -> {tops[b]}: C = {c * 1e15:9.3f} fF for {n} units, error {err * 100:+.4f}%, "
+              f"top parasitic {v[f'p_{tops[b]}'] * 1e15:.3f} fF: {'PASS' if good else 'FAIL'}")
+    for cnt in sorted(set(caps.values())):
+        same = [tops[b] for b, n in caps.items() if n == cnt]
+        ps = [v[f"p_{t}"] for t in same]
+        if len(ps) > 1:
+            good, tol = pair_ok(max(ps), min(ps))
+            ok &= good
+            print(f"top parasitics of the {cnt}-unit capacitors {same}: spread {(max(ps) - min(ps)) * 1e15:.3f} fF "
+                  f"(tolerance {tol * 1e15:.3f} fF): {'PASS' if good else 'FAIL'}")
+    return ok
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("kind", choices=["diffpair", "mirror", "mimratio"])
+    ap.add_argument("kind", choices=["diffpair", "mirror", "mimratio", "mimtops"])
     ap.add_argument("gds")
     ap.add_argument("cell")
     ap.add_argument("ref")
     ap.add_argument("run")
     ap.add_argument("--params", default="")
-    ap.add_argument("--intended", help="mimratio: the intended unit counts (default: the params' caps)")
+    ap.add_argument("--intended", help="mimratio, mimtops: the intended unit counts (default: the params' caps)")
     a = ap.parse_args()
     a.type = tcl_get(a.params, "type", "n")
     a.ratios = tcl_get(a.params, "ratios", "1 1")
@@ -246,8 +292,13 @@ def main():
     run = os.path.abspath(a.run)
     pex = extract(a.gds, a.cell, run)
     pins = pins_of(a.ref, a.cell)
-    print(f"match {a.cell} ({a.kind}{', ' + a.type + 'MOS' if a.kind != 'mimratio' else ''}, tt 27 C, C-extracted)")
-    if a.kind == "mimratio":
+    print(f"match {a.cell} ({a.kind}{', ' + a.type + 'MOS' if not a.kind.startswith('mim') else ''}, tt 27 C, C-extracted)")
+    if a.kind == "mimtops":
+        cnt = (a.intended or tcl_get(a.params, "caps", "")).split()
+        tp = tcl_get(a.params, "tops", "").split()
+        ok = mimtops(pex, a.cell, pins, {cnt[i]: int(cnt[i + 1]) for i in range(0, len(cnt), 2)},
+                     {tp[i]: tp[i + 1] for i in range(0, len(tp), 2)}, run)
+    elif a.kind == "mimratio":
         cnt = (a.intended or tcl_get(a.params, "caps", "")).split()
         intended = {cnt[i]: int(cnt[i + 1]) for i in range(0, len(cnt), 2)}
         ok = mimratio(pex, a.cell, pins, intended, a.ref, run, os.path.join(ROOT, "spec", "interp_l2_design.yaml"))

@@ -24,8 +24,9 @@
 #              (the delay block's hold capacitors); each unit's top then has a
 #              metal4 strip in its capacitor's slot with a via4 up to a metal5
 #              track over its column, the tracks ending on a metal4 bus per
-#              top net above the array (mimarray's scheme); every cell of the
-#              grid must hold a unit (no free cell: give `grid`)
+#              top net, alternately above and below the array (mimarray's
+#              scheme); every cell of the grid must hold a unit (no free
+#              cell: give `grid`)
 #   grid       (optional) {R C}: the active grid's rows and columns
 # Pins: the capacitors' bottom nets (bus), the top net (metal5) or the top
 # nets (metal4 buses), the dummy net.
@@ -278,7 +279,11 @@ proc norgen::mimratio_draw {params} {
             # own top net: a metal4 strip in the capacitor's slot, via4 up to
             # its metal5 track over the column (mim_unit_top, as in mimarray)
             set tnet [dict get $tops $cap]
+            # the slots turn round from column to column, so each top net's
+            # tracks sit left and right of the units' centres alike (the
+            # bottom plates' tabs are all on the left)
             set kt [lsearch -exact $topnets $tnet]
+            if {$c % 2} { set kt [expr {[llength $topnets] - 1 - $kt}] }
             lassign [lindex $slots $kt] sx0 sx1
             set strip [mim_unit_top $x0 $y0 $l $sx0 $sx1]
             dict lappend topext "$tnet,$c" [list [expr {$x0 + $sx0}] [expr {$x0 + $sx1}] [lindex $strip 3]]
@@ -420,31 +425,46 @@ proc norgen::mimratio_draw {params} {
     if {$tops eq ""} {
         pin $top m5 [expr {$xa + $w/2.0}] $ym5 [expr {$K + 1}]
     } else {
-        # own tops: a metal4 bus per top net above the ring, stacked outward;
-        # each column's metal5 track of a net runs from its units up to it
+        # own tops: a metal4 bus per top net, the even ones above the ring and
+        # the odd ones below (over the bottom plates' metal2 buses), stacked
+        # outward, as mimarray does: two capacitors of a pair then see
+        # mirrored surroundings (both buses above left 2% between the top
+        # plates' parasitics); each column's metal5 track of a net runs from
+        # its units to its bus
         set mbw [rule mim_bus_w]
         set mbp [expr {$mbw + [rule mim_bus_sp]}]
         set tbx0 [expr {$xa + [lindex $slots 0 0] - [rule mim_bus_ovh]}]
         set tbx1 [expr {$xb + [lindex $slots end 1] + [rule mim_bus_ovh]}]
         set k 0
+        set ybotx $oy0
         foreach tn $topnets {
-            set by0 [expr {$oy1 + [rule mim_bus_gap] + $k*$mbp}]
+            set n2 [expr {$k / 2}]
+            if {$k % 2 == 0} {
+                set by0 [expr {$oy1 + [rule mim_bus_gap] + $n2*$mbp}]
+            } else {
+                set by0 [expr {$oy0 - [rule mim_bus_gap] - $n2*$mbp - $mbw}]
+            }
             set by1 [expr {$by0 + $mbw}]
             paint m4 $tbx0 $by0 $tbx1 $by1
             dict for {key segs} $topext {
                 lassign [split $key ,] n c
                 if {$n ne $tn} continue
-                set ylo [tcl::mathfunc::min {*}[lmap sg $segs {lindex $sg 2}]]
                 lassign [lindex $segs 0] sx0 sx1
-                # from the lowest unit's strip top (its via4 window is below) up to the bus
-                set ylo [tcl::mathfunc::min {*}[lmap sg $segs {expr {[lindex $sg 2] - $l + 2*$ins}}]]
-                paint m5 $sx0 $ylo $sx1 $by1
+                if {$k % 2 == 0} {
+                    # from the lowest unit's strip (its via4 window is below its top) up
+                    set ylo [tcl::mathfunc::min {*}[lmap sg $segs {expr {[lindex $sg 2] - $l + 2*$ins}}]]
+                    paint m5 $sx0 $ylo $sx1 $by1
+                } else {
+                    set yhi [tcl::mathfunc::max {*}[lmap sg $segs {lindex $sg 2}]]
+                    paint m5 $sx0 $by0 $sx1 $yhi
+                }
                 via via4 [grow [list $sx0 $by0 $sx1 $by1] -[rule via4_m4enc]]
             }
             pin $tn m4 [expr {$tbx0 + 0.5}] [expr {($by0 + $by1) / 2.0}] [expr {$K + 1 + $k}]
             lassign [xrect $tbx0 $by0 $tbx1 $by1] a b c d
             dict set topbuses $tn [list [expr {($b + $d) / 2.0}] $a $c]
-            set ytopx $by1
+            set ytopx [expr {max($ytopx, $by1)}]
+            set ybotx [expr {min($ybotx, $by0)}]
             incr k
         }
     }
@@ -460,6 +480,7 @@ proc norgen::mimratio_draw {params} {
     lassign [xrect $ox0 $ym5 $ox1 $ym5] a yy b -
     lassign [xrect [expr {$xa + $w/2.0 - $hm5}] $ym5 [expr {$xb + $w/2.0 + $hm5}] $ym5] c - d -
     set tpins [expr {$tops eq "" ? [list $top] : $topnets}]
+    if {$tops ne ""} { set ybot [expr {min($ybot, $ybotx)}] }
     return [dict create pins [concat $nets $tpins] lines [concat $comments $lines] \
         bbox [xrect $ox0 $ybot $ox1 $ytopx] place $place buses $buses topbar [list $yy $a $b $c $d] topnet $top \
         topbuses $topbuses]

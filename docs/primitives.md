@@ -13,7 +13,7 @@ for every one. Bad parameters fail naming the parameter (`tests/cases/bad_params
 | `mimarray` | common-centroid MiM unit array with a dummy ring | 2x4 of 11x11; 3x3 of 8x8 |
 | `diffpair` | pair A/B of `nfet_g5v0d10v5` or `pfet_g5v0d10v5`, shared source, dummies at the row ends, own body ring (pMOS: n+ ring in n-well), optional neutralisation rows | nMOS ABBA nf 4 W 4 L 1; pMOS common-centroid (2 rows) nf 2 W 3 L 1; nMOS ABAB nf 2 W 2 L 0.5; pMOS common-centroid nf 4 W 2 L 1 with nn 4 |
 | `mirror` | cascode mirror: mirror row (gate g, shared source s) under a cascode row (gate gc), branches with integer ratios, palindromic common-centroid order; or the mirror row alone (`cascode 0`); explicit orders per row | nMOS 1:1 W 2 L 2; pMOS 1:1 W 4 L 1; nMOS 2:2:1 W 3 L 1, cascodes L 0.5; pMOS 1:4:1 without cascode; nMOS 1:1 with 5 mirror and 6 cascode fingers |
-| `mimratio` | ratioed common-centroid MiM array: integer unit counts, one common top plate (the summing node), bottom plates of their own, dummy ring; or (`tops`) every capacitor with a top plate of its own on metal5 tracks to metal4 buses (hold capacitors, both plates switched) | the filter's tap set from `spec/interp_l2_design.yaml` (2, 10, 47, 47, 10, 2 and C_F 78 units of 4x4 um); 1:32; a delay-block branch's P/N hold pair, 4 + 4 units of 11x11 um on a 2x4 grid (DRC and LVS; its matching proof needs the independent-top form of `scripts/match_check.py`, not yet written) |
+| `mimratio` | ratioed common-centroid MiM array: integer unit counts, one common top plate (the summing node), bottom plates of their own, dummy ring; or (`tops`) every capacitor with a top plate of its own on metal5 tracks to metal4 buses (hold capacitors, both plates switched) | the filter's tap set from `spec/interp_l2_design.yaml` (2, 10, 47, 47, 10, 2 and C_F 78 units of 4x4 um); 1:32; a delay-block branch's P/N hold pair, 4 + 4 units of 11x11 um on a 2x4 grid (matching proof `mimtops`: plate-to-plate C against the counts, the two top plates' parasitics within 0.05 fF of each other once the track slots turn round from column to column and the top buses sit one above and one below) |
 | `clkbus` | clock lines over a metal1 shield sheet tied to `dvdd`, shield lines beside (and between) on the bus layer tied down every 10 um, end taps | 4 lines on m2, 60 um; 8 lines on m3 with shields between, 120 um |
 | `mosgroup` | rows of explicitly placed fingers `{gate left right name}` in one body ring | default; a switch chain over a diode row |
 | `sample_branch` | block: two switches and the hold-capacitor array in a p+ ring | default |
