@@ -258,7 +258,12 @@ proc norgen::ota_draw {params} {
     set p [ota_check $params]
     set groups [ota_groups $p]
     set top [magic::cellname list self]
-    # dry run of every group in a scratch cell: its extent at the origin
+    # dry run of every group in a scratch cell: its extent at the origin, in
+    # the OTA's own coordinates (the caller's placement set aside, so the
+    # plan below composes with it when the groups are drawn)
+    variable xform
+    set caller_xform $xform
+    set xform {1 0 0 0 1 0}
     set ext [dict create]
     magic::load _ota_scratch -silent
     set mimside {c1 R c2n L c2p L}
@@ -269,6 +274,7 @@ proc norgen::ota_draw {params} {
     }
     magic::load $top -silent
     magic::cellname delete _ota_scratch
+    set xform $caller_xform
 
     # placement: the MOS groups stacked, centred on x = 0; under them C2N
     # left and C1 right, C2P under C2N
@@ -299,7 +305,9 @@ proc norgen::ota_draw {params} {
     set xl 1e9; set xr -1e9; set ylo 1e9; set yhi -1e9
     dict for {name plan} $groups {
         lassign [dict get $place $name] dx dy
-        set r [ota_draw_group $plan $dx $dy]
+        # the group's result back in the OTA's own coordinates (the wiring
+        # below is drawn in them, under the caller's placement)
+        set r [ota_local [ota_draw_group $plan $dx $dy] $caller_xform]
         dict set res $name $r
         lappend lines {*}[dict get $r lines]
         lassign [dict get $ext $name] x0 y0 x1 y1
@@ -476,6 +484,45 @@ proc norgen::ota_draw {params} {
         dict set pcols $k [list $pxc $w [expr {min($py0, $py1)}] [expr {max($py0, $py1)}]]
     }
     return [dict create pins $pinorder lines $lines bbox [xrect $xmin $ybot $xmax $ytop] place $place cols $pcols]
+}
+
+# A group's result (placed coordinates: the caller's placement of the OTA
+# composed with the group's) in the OTA's own coordinates: the caller's
+# axis-parallel placement t = {a 0 c 0 e f} undone on every coordinate the
+# wiring reads (tracks, track ends, ring boxes, MiM buses and bars)
+proc norgen::ota_local {r t} {
+    lassign $t a - c - e f
+    set ux [list apply {{a c x} { expr {($x - $c) / double($a)} }} $a $c]
+    set uy [list apply {{e f y} { expr {($y - $f) / double($e)} }} $e $f]
+    set box [list apply {{ux uy b} {
+        lassign $b x0 y0 x1 y1
+        set p [{*}$ux $x0]; set q [{*}$ux $x1]; set u [{*}$uy $y0]; set v [{*}$uy $y1]
+        list [expr {min($p, $q)}] [expr {min($u, $v)}] [expr {max($p, $q)}] [expr {max($u, $v)}]
+    }} $ux $uy]
+    if {[dict exists $r tracks]} {
+        set tr [dict create]
+        dict for {n ys} [dict get $r tracks] { dict set tr $n [lmap y $ys { {*}$uy $y }] }
+        dict set r tracks $tr
+        set xa [{*}$ux [dict get $r xleft]]; set xb [{*}$ux [dict get $r xright]]
+        dict set r xleft [expr {min($xa, $xb)}]; dict set r xright [expr {max($xa, $xb)}]
+        dict set r ring_inner [{*}$box [dict get $r ring_inner]]
+    }
+    dict set r bbox [{*}$box [dict get $r bbox]]
+    if {[dict exists $r buses]} {
+        set bu [dict create]
+        dict for {n v} [dict get $r buses] {
+            lassign $v y x0 x1
+            set p [{*}$ux $x0]; set q [{*}$ux $x1]
+            dict set bu $n [list [{*}$uy $y] [expr {min($p, $q)}] [expr {max($p, $q)}]]
+        }
+        dict set r buses $bu
+        lassign [dict get $r topbar] y x0 x1 b0 b1
+        set xs [lmap x [list $x0 $x1 $b0 $b1] { {*}$ux $x }]
+        dict set r topbar [list [{*}$uy $y] [expr {min([lindex $xs 0], [lindex $xs 1])}] \
+            [expr {max([lindex $xs 0], [lindex $xs 1])}] [expr {min([lindex $xs 2], [lindex $xs 3])}] \
+            [expr {max([lindex $xs 2], [lindex $xs 3])}]]
+    }
+    return $r
 }
 
 # a net label that is not a port (names an internal net for extraction)
