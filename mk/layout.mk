@@ -79,12 +79,14 @@ CELL_sample_branch     := sample_branch
 PARAMS_sample_branch   :=
 CELL_ota               := ota
 PARAMS_ota             :=
+CELL_adb               := adb
+PARAMS_adb             :=
 
 LAYOUT_CELLS := nswitch nswitch_w5l1 guardring guardring_30x20 guardring_n guardring_double \
                 diffpair diffpair_p_cc diffpair_abab mirror mirror_p mirror_221 clkbus clkbus_m3 \
                 mimratio_taps mimratio_1to32 mimratio_hold \
                 mimarray mimarray_3x3 mirror_plain mirror_orderc diffpair_nn mosgroup mosgroup_sw \
-                sample_branch ota
+                sample_branch ota adb
 # cells with a matching proof from extraction (MATCH_<cell>: diffpair | mirror | mimratio)
 MATCH_CELLS := $(foreach c,$(LAYOUT_CELLS),$(if $(MATCH_$(c)),$(c)))
 # cells with a geometric layout check (spec/layout_checks.yaml)
@@ -99,6 +101,8 @@ layout: kit $(foreach c,$(LAYOUT_CELLS),$(LAYOUT_DIR)/$(c).gds)
 $(LAYOUT_DIR)/mimratio_taps.gds: spec/interp_l2_design.yaml
 # the OTA reads its device sizes from its schematic
 $(LAYOUT_DIR)/ota.gds: xschem/ota_core.sch xschem/ota_cmfb.sch
+# the delay block reads its sizes from its schematic (and the OTA's)
+$(LAYOUT_DIR)/adb.gds: xschem/adb.sch xschem/ota_core.sch xschem/ota_cmfb.sch
 $(LAYOUT_DIR)/%.gds: $(NORGEN_SRC)
 	@scripts/with_kit.sh true
 	@mkdir -p $(LAYOUT_DIR)

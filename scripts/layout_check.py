@@ -8,8 +8,10 @@ the shield net, the bus layer) and its guard rings (net). Connectivity comes
 from KLayout's LayoutToNetlist over the sky130 stack (tap/diff/poly - licon
 - li - mcon - m1 - via - m2 - ... - m5), nets found by their labels.
 
-clock bus, for every clock net:
-  - its shapes on the bus layer lie inside the shield net's metal1 shrunk by
+clock bus, for every clock net (label globs, one or a list):
+  - its line (its shapes on the bus layer over the shield's metal1; its wiring
+    on that layer elsewhere in a block is not the bus) lies inside the
+    shield net's metal1 shrunk by
     clk_shield_ovh (rules.tcl), except within clk_exit + clk_shield_ovh of
     either end of the line (where it leaves the bus);
   - printed: coverage of the line's length by the shield in %, the worst
@@ -132,14 +134,34 @@ def check_clock_bus(L, spec, r, out):
     sm1 = L.net_shapes(shield, "m1").merged()
     anym1 = L.region("m1").merged()
     ovh, exit_len = r["clk_shield_ovh"], r["clk_exit"]
-    clocks = sorted(n for n in L.labels if fnmatch.fnmatch(n, spec["clocks"]))
+    # clocks: one label glob or a list of them
+    pats = spec["clocks"] if isinstance(spec["clocks"], list) else [spec["clocks"]]
+    clocks = sorted(n for n in L.labels if any(fnmatch.fnmatch(n, p) for p in pats))
+    missing = [p for p in pats if not any(fnmatch.fnmatch(n, p) for n in clocks)]
+    if missing:
+        out.append(f"  no clock net matches {', '.join(missing)}")
+        return False
     if not clocks:
         out.append(f"  no clock net matches {spec['clocks']}")
         return False
     worst_ovh = None
+    line_of = {}
     for c in clocks:
         net = L.net(c)
-        reg = L.net_shapes(net, layer).merged()
+        # the line: the net's bus-layer pieces over the shield's metal1 (in
+        # a block the net also has shapes on that layer elsewhere, e.g. a
+        # routing column or a via pad at a gate, which are not the bus)
+        line = L.net_shapes(net, layer).merged()
+        reg = line.interacting(sm1)
+        if reg.is_empty():
+            # no shield under it at all (a floating sheet): take the line
+            # over any metal1, so the report says what covers it
+            reg = line.interacting(anym1)
+        if reg.is_empty():
+            out.append(f"  {c}: no {layer} line over metal1: MISS")
+            ok = False
+            continue
+        line_of[c] = reg
         bb = reg.bbox()
         # the line's bus part: inside the allowance at both ends; the
         # overhang is lateral (across the line), the ends are its exits
@@ -176,8 +198,8 @@ def check_clock_bus(L, spec, r, out):
                    f"(>= {ovh:g}){why}: {'ok' if good else 'MISS'}")
     # the metal1 under the bus is the shield net, connected to its pin
     bus = db.Region()
-    for c in clocks:
-        bus += L.net_shapes(L.net(c), layer)
+    for reg in line_of.values():
+        bus += reg
     under = anym1.interacting(bus)
     floating = under - sm1
     good = floating.is_empty()

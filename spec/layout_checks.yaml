@@ -25,3 +25,13 @@ cells:
     # vcm and vss at the bottom (the clock bus runs under the block), vdd on top
     floorplan:
       pins: {left: [inp, inn, iref], right: [outp, outn], bottom: [ph1, ph2, vcm, vss], top: [vdd]}
+  adb:
+    # the switches' row in one p+ ring on vss (their own li rings merged into
+    # it), the OTA's groups each in their own ring as in ota
+    group_rings: {nets: [vss, vdd, tail]}
+    # the 16 clock lines over the dvdd-tied metal1 sheet, on metal3
+    clock_bus: {clocks: [az, azb, sa, sab, va, vab, ha, hab, sb, sbb, vb, vbb, hb, hbb, ph1, ph2], shield: dvdd, layer: m3}
+    # held inputs in on the left, outputs out on the right (the OTA's output
+    # columns), the clock lines along the bottom
+    floorplan:
+      pins: {left: [inp, inn], right: [outp, outn], bottom: [az, azb, sa, sab, va, vab, ha, hab, sb, sbb, vb, vbb, hb, hbb, ph1, ph2, dvdd]}

@@ -3,7 +3,7 @@
 # table, helpers and one file per device.
 
 set _norgen_dir [file dirname [file normalize [info script]]]
-foreach _f {rules util guardring mosarray mosgroup nswitch diffpair mirror mimarray mimratio clkbus sample_branch ota} {
+foreach _f {rules util guardring mosarray mosgroup nswitch diffpair mirror mimarray mimratio clkbus sample_branch ota adb} {
     source [file join $_norgen_dir $_f.tcl]
 }
 unset _f _norgen_dir

@@ -26,6 +26,24 @@
 #                 current density 0.1 mA/um, far under metal3's limit
 #   ota_top_off   the MiM top plate's metal5 bar runs this far past its array
 #                 to the via stack down to metal2
+# The adb_* entries are the delay block's floorplan (magic/norgen/adb.tcl), not
+# DRC minima:
+#   adb_gap       between the block's parts (vss column, ring, band, arrays,
+#                 the bus's end and the OTA; the OTA's turns off its columns)
+#   adb_wire      metal3 stubs and spines, metal4 clock drops: the via3 and
+#                 via2 landings (0.38 um) fit, and 0.3 um of metal spacing at
+#                 the closest pair (a switch's g drop beside its mirror's)
+#   adb_gjog      a switch's main-gate drop sits this far right of its gate
+#                 contact, clear of the dummy-gate drop under the contact
+#   adb_trk_pitch metal2 tracks over the switch row: 0.4 um wide (the via2
+#   adb_trk_w     landing), 0.3 um apart, twice the minimum, over runs of
+#                 ~60 um
+#   adb_xsep      the OTA's xp/xn (and outp/outn) turns apart in y, so the
+#                 farther one's spine ends below the nearer one's turn
+#   adb_bus_gap   between the clock bus's top shield line and the block
+#   adb_clk_w     clock line width (a via3 landing fits)
+#   adb_clk_pitch line pitch with a shield line between every two lines:
+#                 0.5 line + 2 x 0.3 spacing + 0.37 shield is 1.47 um
 # gr_cont_pitch: the layout check's limit on the guard ring's contacts (a
 # licon within half of it from every point of the tap: the ring's own
 # resistance stays far below the substrate's it shunts).
@@ -126,6 +144,16 @@ namespace eval norgen {
         ota_col_pitch    1.00  \
         ota_rail_w       2.00  \
         ota_top_off      1.50  \
+        \
+        adb_gap          1.00  \
+        adb_wire         0.40  \
+        adb_gjog         1.60  \
+        adb_trk_pitch    0.70  \
+        adb_trk_w        0.40  \
+        adb_xsep         2.00  \
+        adb_bus_gap      1.50  \
+        adb_clk_w        0.50  \
+        adb_clk_pitch    1.50  \
         \
         sb_drop          2.00  \
         sb_sw_gap        0.50  \

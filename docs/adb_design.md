@@ -1,0 +1,117 @@
+# adb: design notes (issue 12, schematic)
+
+The autozeroed mismatch-free delay block (ADB) of the filter's delay line
+(docs/hand_analysis.md sections 2 and 6-8; design file `spec/interp_l2_design.yaml`).
+Schematic: `xschem/adb.sch` (the source), symbol `xschem/adb.sym`; sizes held to
+the design file by `tests/adb_vs_design.py`.
+
+## Circuit
+
+| choice | why (book line) |
+|---|---|
+| AZ mismatch-free delay (Fig. 4-3(c)): the hold capacitor samples the input with its other plate on the OTA's virtual ground while the OTA is reset, and is flipped around the OTA to hold | the same charge on the same capacitor in and out, so no capacitor ratio (line 1440); gain error -mu, offset suppressed to mu/(1+mu)^2 (Table 4-1 row (c), line 1478) |
+| two rotating hold branches a and b per side | AZ gives no output in the sampling phase, so a delay of more than half a period needs parallel branches rotated (line 1501); the filter's ADB holds each sample for five periods while the other branch takes the next (hand analysis section 2) |
+| break switches SV on the virtual-ground plate, open while a branch floats | Fig. 6-4's sw1/sw2, "mandatory for breaking the resistive paths during the charge-holding phase" (line 1985) |
+| bottom-plate sampling: the autozero switch opens 1 ns before the sampling switches | signal-dependent charge injection kept off the floating node (lines 1793, 2023, 2097); design `timing.t_bottom_plate_delay` |
+| nMOS switches 3/0.5 with two 1.5/0.5 dummies on the complementary clock | the brief's nMOS switches with half-size dummies; the CM of every switched node is 0.5-1.5 V, where the nMOS meets the 16 MHz RC bandwidth at the worst corner (hand analysis section 5, design `headroom.switch`) |
+| hold capacitor 4 x 11 x 11 um MiM per branch and side (995 fF) | set by noise against slew and feedback factor (hand analysis section 7; the book's compromise, line 1987) |
+| hold-capacitor top plate (capm) on the virtual ground, bottom plate (metal3) on the switched input/output side | the smaller top-plate parasitic on the high-impedance node, the bottom plate's on the driven one |
+
+Pins: `inp inn` (the held input), `outp outn`, `vdd iref vcm vss`, the clocks
+`az sa va ha sb vb hb` with their complements (`azb` ...), and the OTA's CMFB
+phases `ph1 ph2`.
+
+## Clock plan (input period 250 ns = phase A + phase B)
+
+- `az`: every phase A (the OTA resets), falling 1 ns before the others' A-phase edges.
+- `sa` / `sb`: phase A of the branch's sampling period (once in ten periods per branch).
+- `va` / `vb`: the sampling phase and the five hold phases of the branch; low in between.
+- `ha` / `hb`: the five hold phases (phase B of the five periods after sampling).
+- `ph1` / `ph2`: phases A / B for the OTA's SC CMFB.
+
+In phase B of period m the block outputs the sample its holding branch took in
+the last sampling period before m: the filter's taps 1 to 5 (hand analysis section 2).
+
+## Layout (magic/norgen/adb.tcl, cell `adb`)
+
+Generated flat from norgen primitives (`make build/layout/adb.gds`), sizes read
+from `xschem/adb.sch`: the generator refuses switches of unequal W/L, dummies
+that are not W/2, hold capacitors of unequal units, and a dummy-MiM count that
+differs from the schematic's `CD` (tests/cases/bad_params.txt).
+
+Floorplan, 169.3 x 249.0 um = 42 150 um2 (0.042 mm2), aspect 1.47:
+
+```
+ +--------------------------+-------+---------------------------+
+ | (free, ~55 x 45 um)      |       |                           |
+ | hold array a (4x2 + ring)| spines|   OTA (ota_draw, 98 x 249)|
+ | hold array b             | (m3)  |   inputs xp/xn in on the  |
+ | band: 14 metal2 tracks   |       |   left, outp/outn columns |
+ | switch row (14, one ring)|       |   on the right edge       |
+ | clock bus, 16 lines (m3) |       |                           |
+ +--------------------------+-------+---------------------------+
+```
+
+- OTA on the right, standing on the bottom edge; its vdd column reaches the
+  top edge, vcm and vss leave at the bottom, iref on its left column.
+- Hold arrays: `mimratio` with own tops, `caps {lpX 4 lnX 4} tops {lpX rpX
+  lnX rnX} dummy vss`, grid {4 2} (parameter `grid`): the schematic's 4 + 4
+  units of 11 x 11 um per branch, P/N common centroid, a dummy ring. The
+  {2 4} grid of the cell `mimratio_hold` is 26 um wider and gives
+  194 x 249 um = 53 400 um2; {4 2} fits the column above the switch row.
+  Bottom plates (l*) leave on the metal2 buses below each array, top plates
+  (r*, the high-impedance side) on metal4 buses, rp above the array and rn
+  below it (mimratio alternates them, so the pair sees mirrored surroundings
+  inside the array).
+- Spines: one metal3 line per net between the arrays, the OTA and the
+  switches (lpa lna lpb lnb rpa rna rpb rnb outp outn xp xn, P/N pairs side by
+  side). xp/xn: the OTA's inp/inn columns are stretched down into the window
+  where its outer left columns (vcm ph1 ph2 vss vdd) are absent and turn left
+  on metal3; outp/outn climb to metal4 on the OTA's output columns and cross
+  the OTA where it has no metal4 (its MOS groups).
+- Switch row: the 14 `nswitch`es in the symmetric order SIPa SOPa SVPa SAZP
+  SVPb SOPb SIPb | SINb SONb SVNb SAZN SVNa SONa SINa, the N half the mirror
+  image of the P half. Every terminal leaves on a via stack (a/b to metal3
+  stubs up to their tracks, g/gb to metal4 drops onto their clock lines), so
+  no metal1 crosses a ring and the switches' own li rings can abut.
+- Clock bus: `clkbus` on metal3, `between 1` (a dvdd shield line between
+  every two lines), over a metal1 sheet tied to dvdd; under the switches and
+  the spines, ending short of the OTA (under the OTA it would add its 26 um to
+  the block's height). The OTA's ph1/ph2 columns reach their lines' end taps
+  on metal4.
+
+Rings (`layout_check.py` group_rings, 7 loops, every MOS gate inside one of
+its kind):
+
+| ring | net | holds |
+|---|---|---|
+| switch row, p+ (mv) with metal1 | vss | the 14 switches and their 28 dummies; the switches' own li rings abut into it (one tap polygon, a hole per switch), its metal1 runs round the row |
+| OTA tail mirror, n+ in n-well | vdd | M9, MB2, MB3, MB9 |
+| OTA input pair, n+ in n-well | vdd | M1/M2 common centroid, MDP dummies, MN1/MN2 |
+| OTA p cascodes, n+ in n-well | tail | M3/M4, MB7 |
+| OTA n loads, p+ | vss | M7/M8, M5/M6 |
+| OTA bias, p+ | vss | MB0 MB1 MB8, MB4, MB10 |
+| OTA CMFB switches, p+ | vss | S1-S8 |
+
+The MiM arrays need no ring (field oxide under metal3); their dummy units sit
+on vss, and the schematic names them: `CD` (W=L=11, m=32, both plates on vss),
+as the OTA's schematic does for its arrays.
+
+Pins: the symbol's order (inp inn outp outn vdd iref vcm vss az azb sa sab va
+vab ha hab sb sbb vb vbb hb hbb ph1 ph2) and `dvdd` (the shield) last. The
+xschem netlist has no dvdd: netgen matches it uniquely and lists dvdd as a
+disconnected pin with no partner ("match uniquely with port errors" for that
+pin only; with dvdd appended to the reference's port list the match is clean).
+
+Sign-off: KLayout DRC 0; LVS against the generator's netlist and against the
+xschem netlist match; `layout_check.py` PASS (rings, clock shield coverage
+100% of every line with >= 0.67 um overhang, pin sides). Near misses fail: a
+switch 3.1 um wide instead of 3, a main gate on the wrong clock, CD m=31.
+Open: the top plates' spines are not of equal length on P and N: rpa runs
+165 um of metal3 from above array a down to the band, rna 86 um from below it;
+rpb 83 um, rnb under 20 um (the top buses alternate above and below each
+array). A floating plate's parasitic holds its charge and returns to the same
+virtual ground, so the difference enters only through the OTA's finite gain;
+its size (a few fF against 995 fF) wants the extracted figure in the next
+simulation round, and equal lengths (rn taken round the array's top) cost
+~80 um of metal3 per net.
