@@ -44,9 +44,12 @@ for b in $(make -s print-LAID_OUT 2>/dev/null); do
     run_test "lvs_${b}_xschem"      $K make -s lvs-xschem-$b
 done
 # pex netlist with the schematic's device names and subcircuits (scripts/pex_named.sh):
-# a hand-written hierarchical case and every laid-out block; devices and m, C conserved,
+# a hand-written hierarchical case and the blocks below; devices and m, C conserved,
 # planted missing finger / unlabelled net / name collision / two-part match must fail
-run_test pex_named                  $K $PY tests/pex_named_check.py "$BUILD" $(make -s print-LAID_OUT 2>/dev/null)
+# (the laid-out blocks whose spec asks for it: pex_named: true)
+PN_BLOCKS=$(for b in $(make -s print-LAID_OUT 2>/dev/null); do
+    case "$(tclsh scripts/spec_get.tcl $b pex_named 2>/dev/null)" in 1|true|yes) echo $b ;; esac; done)
+run_test pex_named                  $K $PY tests/pex_named_check.py "$BUILD" $PN_BLOCKS
 # geometric sign-off: clock-bus shield coverage and guard rings (spec/layout_checks.yaml)
 for c in $(make -s print-CHECK_CELLS 2>/dev/null); do
     run_test "layout_check_$c"      $K make -s check-$c

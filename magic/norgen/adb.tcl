@@ -125,11 +125,11 @@ proc norgen::adb_draw {params} {
     set swp [list w $sw l $sl]
     set top [magic::cellname list self]
 
-    # the OTA first, at the caller's transform: ota_draw places its groups
-    # from dry-run extents taken under the current transform, so a
-    # translation pushed around it would cancel for the groups and not for
-    # its columns; the rest of the block is drawn shifted to it instead
-    set ota [adb_quiet {1 0 0 0 1 0} {ota_draw {}}]
+    # the OTA first, at the block's origin (the rest is placed around it):
+    # its internal nets labelled with their schematic names, so extraction
+    # names them (pex with schematic device names), its pins not (this block
+    # labels those nets with its own names)
+    set ota [ota_draw {ports 0}]
     # dry run: extents of an array and a switch at the origin
     magic::load _adb_scratch -silent
     set arr0 [adb_quiet {1 0 0 0 1 0} {mimratio_draw [adb_array_params $p a]}]
@@ -422,9 +422,22 @@ proc norgen::adb_draw {params} {
     # tail ring by the label; extraction keeps the schematic's names)
     dict for {k v} $cols {
         lassign [split $k ,] n side
-        if {$n in $pins || ($side eq "R" && [dict exists $cols $n,L])} continue
+        # the OTA's inputs are this block's virtual grounds xp/xn
+        set bn [expr {$n eq "inp" ? "xp" : ($n eq "inn" ? "xn" : $n)}]
+        if {$bn in $pins || ($side eq "R" && [dict exists $cols $n,L])} continue
         lassign $v x w y0 y1
-        ota_label [expr {$n eq "inp" ? "xp" : ($n eq "inn" ? "xn" : $n)}] m3 $x [expr {($y0 + $y1) / 2.0}]
+        ota_label $bn m3 $x [expr {($y0 + $y1) / 2.0}]
+    }
+    # the hold capacitors' plates named on their buses (bottoms on metal2,
+    # tops on metal4), so extraction names every net as the schematic does
+    dict for {br r} $arr {
+        foreach k {buses topbuses} lay {m2 m4} {
+            dict for {n v} [dict get $r $k] {
+                if {$n in $pins} continue
+                lassign $v y x0 x1
+                ota_label $n $lay [expr {$x0 + 0.3}] $y
+            }
+        }
     }
     set bb [list 0.0 0.0 $xright [expr {max($oy1 + $ody, $ay1 + $ady)}]]
     if {[info exists ::env(NORGEN_DEBUG)]} {

@@ -32,8 +32,10 @@ namespace eval norgen {
     variable ota_sch_dir [file normalize [file join [file dirname [info script]] .. .. xschem]]
 }
 
+# ports 0: the pins' port labels left out (a block drawing the OTA inside it
+# labels those nets with its own names), the internal nets still labelled
 proc norgen::ota_defaults {} {
-    return {sch {} pattern cc}
+    return {sch {} pattern cc ports 1}
 }
 
 # devices of an xschem schematic: name -> {model W L m}
@@ -59,6 +61,7 @@ proc norgen::sch_devices {file} {
 
 proc norgen::ota_check {params} {
     set p [merge_params ota [ota_defaults] $params]
+    check_int ota ports [dict get $p ports] 0 1
     variable ota_sch_dir
     set dir [expr {[dict get $p sch] eq "" ? $ota_sch_dir : [dict get $p sch]}]
     set dev [dict merge [sch_devices [file join $dir ota_core.sch]] [sch_devices [file join $dir ota_cmfb.sch]]]
@@ -459,7 +462,7 @@ proc norgen::ota_draw {params} {
         if {$n eq "vss"} { set side R }
         lassign [dict get $col $n,$side] xc w y0 y1
         set y [expr {$n in $bottom ? $y0 + 0.3 : ($n eq "vdd" ? $y1 - 0.3 : ($y0 + $y1) / 2.0)}]
-        pin $n m3 $xc $y $idx
+        if {[dict get $p ports]} { pin $n m3 $xc $y $idx }
     }
     foreach n $routed {
         if {[dict exists $pins $n]} continue
