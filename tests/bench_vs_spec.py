@@ -13,15 +13,19 @@ CACE wrote under the newest $BUILD/cace/<block>/runs/<src>/RUN_*, and checks:
               temperature its name says
   supplies    the deck's vh = its run's clock level; vcm, vfs, tol = spec
   timing      the clock edges the deck's PULSE sources make (evaluated from
-              the deck's own .param lines) = spec timing
+              the deck's own .param lines) = spec timing; for the delay
+              block's plan (spec timing t_bp) every clock pin's waveform, the
+              read times, the input sequence and the autozero-off run
   samples     mismatch samples and held noise samples = the spec plan
 Prints each difference and a line per bench; exit 1 on any difference.
 """
 import glob
+import math
 import os
 import re
 import sys
 
+import numpy as np
 import yaml
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
@@ -121,6 +125,234 @@ def phase_clocks(text, prm, tim, tag, pname):
                   f"{tag}: ph1 low {p1[1] + tim['t_edge']:.4g} s, ph2 rises {p2[0]:.4g} s: non-overlap {tim['t_nonoverlap']:.4g} s")
 
 
+# --- the delay block's clock plan (spec timing with t_bp) -------------------
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FUNCS = {"floor": math.floor, "abs": abs, "min": min, "max": max}
+
+
+def spice_expr(e):
+    """a SPICE number or expression as Python: 50n -> 50e-9"""
+    return re.sub(r"(?<![\w.])(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(meg|[fpnumkg])\b",
+                  lambda m: f"({m.group(1)}*{SUFFIX[m.group(2).lower()]})", e.strip().strip("{}"), flags=re.I)
+
+
+def ev(e, ns):
+    return float(eval(spice_expr(e), {"__builtins__": {}}, {**FUNCS, **ns}))  # the deck's own values only
+
+
+def deck_lines(text):
+    """the deck's lines with continuation lines (+) joined"""
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
+def eval_params(text):
+    """every .param of the deck, expressions included, in order"""
+    ns = {}
+    for line in deck_lines(text):
+        if line.lower().startswith(".param"):
+            for k, v in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
+                ns[k] = ev(v, ns)
+    return ns
+
+
+def sources(text, ns):
+    """node -> [(kind, values, minus node, name)] of the deck's V (PULSE, PWL, DC) and E lines"""
+    out = {}
+    for line in deck_lines(text):
+        m = re.match(r"^(V\w+)\s+(\S+)\s+(\S+)\s+(PULSE|PWL)\((.*)\)\s*$", line, re.I)
+        if m:
+            vals = [ev(a, ns) for a in re.findall(r"\{[^}]*\}|[^\s{}]+", m.group(5))]
+            out.setdefault(m.group(2).lower(), []).append((m.group(4).lower(), vals, m.group(3).lower(), m.group(1).lower()))
+            continue
+        m = re.match(r"^(V\w+)\s+(\S+)\s+(\S+)\s+(?:dc\s+)?(\{[^}]*\}|[-\d.eE+]+\w*)\s*$", line, re.I)
+        if m:
+            out.setdefault(m.group(2).lower(), []).append(("dc", [ev(m.group(4), ns)], m.group(3).lower(), m.group(1).lower()))
+            continue
+        m = re.match(r"^(E\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line, re.I)
+        if m:
+            out.setdefault(m.group(2).lower(), []).append(("e", [m.group(4).lower(), m.group(5).lower(), ev(m.group(6), ns)],
+                                                          m.group(3).lower(), m.group(1).lower()))
+    return out
+
+
+def pulse(t, v1, v2, td, tr, tf, pw, per):
+    tt = np.mod(t - td, per) if per > 0 else t - td
+    v = np.where(tt < tr, v1 + (v2 - v1) * tt / tr,
+                 np.where(tt < tr + pw, v2, np.where(tt < tr + pw + tf, v2 + (v1 - v2) * (tt - tr - pw) / tf, v1)))
+    return np.where(t < td, v1, v)
+
+
+def wave(node, t, src, gains, depth=0):
+    """the voltage the deck's sources put on `node` at times t (None: no source drives it)"""
+    if node == "0":
+        return np.zeros_like(t)
+    if node not in src or depth > 40:
+        return None
+    kind, vals, minus, name = src[node][0]
+    rest = wave(minus, t, src, gains, depth + 1)
+    if rest is None:
+        return None
+    if kind == "pulse":
+        return pulse(t, *vals[:7]) + rest
+    if kind == "pwl":
+        return np.interp(t, vals[0::2], vals[1::2]) + rest
+    if kind == "dc":
+        return vals[0] + rest
+    a, b = (wave(n, t, src, gains, depth + 1) for n in vals[:2])
+    if a is None or b is None:
+        return None
+    return gains.get(name, vals[2]) * (a - b) + rest
+
+
+def plan_clocks(tim, n_last, t_end, freeze):
+    """each clock pin's pulses [(rise start, fall start)] by the spec's plan:
+    periods 0..n_last, period 0's phase-A pulses high from t = 0; freeze:
+    after the phase B of period n_last every clock keeps its value"""
+    T, tph, tn, te = 2 * tim["t_phase"], tim["t_phase"], tim["t_nonoverlap"], tim["t_edge"]
+    lead = tim.get("t_break_lead", 0.0)
+    plan = {}
+
+    def add(clk, phase, k, early=0.0):
+        rs = k * T + (tph if phase == "B" else 0.0)
+        fs = rs + tph - tn - te - early
+        if phase == "A" and k == 0:
+            rs = -math.inf
+        if freeze and phase == "B" and k == n_last:
+            fs = math.inf
+        plan.setdefault(clk, []).append((rs, fs))
+    for k in range(n_last + 1):
+        r = k % 10
+        add("az", "A", k, tim["t_bp"])
+        add("ph1", "A", k)
+        add("ph2", "B", k)
+        if r == 0:
+            add("sa", "A", k)
+            add("va", "A", k, lead)
+        if r == 5:
+            add("sb", "A", k)
+            add("vb", "A", k, lead)
+        if 1 <= r <= 5:
+            add("ha", "B", k)
+            add("va", "B", k, lead)
+        else:
+            add("hb", "B", k)
+            add("vb", "B", k, lead)
+    return plan
+
+
+def plan_wave(t, pulses, vdd, te):
+    out = np.zeros_like(t)
+    for rs, fs in pulses:
+        up = np.ones_like(t) if rs == -math.inf else np.clip((t - rs) / te, 0, 1)
+        down = np.zeros_like(t) if fs == math.inf else np.clip((t - fs) / te, 0, 1)
+        out += vdd * (up - down)
+    return out
+
+
+CLOCKS = ("az", "sa", "va", "ha", "sb", "vb", "hb")
+
+
+def compare_clocks(t, src, plan, vdd, te, tag, gains=None, zero=()):
+    """every clock pin and its complement against the plan (`zero`: pins the
+    run holds low instead)"""
+    gains = gains or {}
+    for clk in CLOCKS + ("ph1", "ph2"):
+        want = np.zeros_like(t) if clk in zero else plan_wave(t, plan.get(clk, []), vdd, te)
+        pins = [(clk, want)] + ([(clk + "b", vdd - want)] if clk in CLOCKS else [])
+        for pin, w in pins:
+            got = wave(pin, t, src, gains)
+            if got is None:
+                check(False, f"{tag}: clock pin {pin} is not driven by the deck's sources")
+                continue
+            bad_t = t[np.abs(got - w) > 1e-6 * vdd]
+            check(len(bad_t) == 0, f"{tag}: clock {pin} " + (
+                "follows the plan" if len(bad_t) == 0 else
+                f"off the plan from {bad_t[0] * 1e9:.3f} ns ({len(bad_t)} of {len(t)} points)"))
+
+
+def control_lets(text):
+    """`let name = expr` lines of the control block, in order (names may repeat)"""
+    ctl = text[text.lower().find(".control"):]
+    return [(m.group(1), m.group(2)) for m in re.finditer(r"^\s*let\s+(\w+)\s*=\s*(.+?)\s*$", ctl, re.M)
+            if "(" not in m.group(1)]
+
+
+def adb_clocks(text, tim, op, tag, pname):
+    """the delay block's clock plan (spec/adb.yaml timing): every clock pin,
+    the run's length, the read times; the transient's input sequence and the
+    offset bench's autozero-off run"""
+    ns = eval_params(text)
+    T, tph, tn, te = 2 * tim["t_phase"], tim["t_phase"], tim["t_nonoverlap"], tim["t_edge"]
+    check(close(tim["t_window"], tph - tn - tim["t_bp"] - 2 * te),
+          f"{tag}: t_window {tim['t_window']:.4g} s = t_phase - t_nonoverlap - t_bp - 2 t_edge")
+    vdd = ns.get("vdd", 0.0)
+    src = sources(text, ns)
+    lets = control_lets(text)
+    first = {}
+    for k, e in lets:
+        first.setdefault(k, e)
+    # the plan's read point: t_bp before the hold switches start to open
+    def read(m):
+        return m * T + 2 * tph - tn - te - tim["t_bp"]
+    n = int(op["n_periods"])
+    if pname == "tran":
+        t_end = ev(first.get("t_run", "0"), {})
+        want_end = (n - 1) * T + tph + 3 * tim["t_window"]
+        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: last phase B + 3 t_window = {want_end:.6g} s")
+        # every read and the input period it is held against
+        loop = {"tp": T}
+        ok_rd = ok_x = True
+        for m in range(1, n):
+            loop["m"] = m
+            trd = ev(first.get("t_rd", "0"), loop)
+            tx = ev(first.get("t_x", "0"), loop)
+            ks = 5 * ((m - 1) // 5)
+            ok_rd &= close(trd, read(m))
+            ok_x &= ks * T < tx < ks * T + tph - tn - te
+        check(ok_rd, f"{tag}: the outputs of periods 1..{n - 1} are read t_bp before the hold switches open")
+        check(ok_x, f"{tag}: each output is held against the input of period 5 floor((m-1)/5), in its phase A")
+        # the input: x[k] held in period k, the step t_nonoverlap before it
+        xs = [ns.get(f"x{k}") for k in range(n)]
+        check(None not in xs and ns.get(f"x{n}") is None, f"{tag}: the deck holds {n} input samples (spec n_periods)")
+        if None not in xs:
+            vfs = op["vfs"]
+            check(close(xs[0], vfs) and close(xs[10], -vfs) and all(abs(x) <= vfs * (1 + 1e-9) for x in xs),
+                  f"{tag}: x0 = +vfs, x10 = -vfs, every sample within +/- vfs")
+            steps = [(k * T - tn, k * T - tn + te) for k in range(1, n)]
+            pwl = [v[1][0::2] for p in ("inp", "inn") for v in src.get(p, [])[:1] if v[0] == "pwl"]
+            check(len(pwl) == 2 and all(np.all(np.diff(x) > 0) for x in pwl), f"{tag}: inp/inn are PWL sources with rising times")
+            tt = np.union1d(np.arange(0, n * T, 0.125e-9), [p for ab in steps for p in ab] + [p for x in pwl for p in x])
+            xt = np.interp(tt, [0.0] + [p for a, b in steps for p in (a, b)],
+                           [xs[0]] + [x for k in range(1, n) for x in (xs[k - 1], xs[k])])
+            vin = [wave(p, tt, src, {}) for p in ("inp", "inn")]
+            check(vin[0] is not None and vin[1] is not None and np.allclose(vin[0] - op["vcm"], xt / 2, atol=1e-9)
+                  and np.allclose(vin[1] - op["vcm"], -xt / 2, atol=1e-9),
+                  f"{tag}: inp/inn = vcm +/- x[k]/2 in period k, the step t_nonoverlap before the period")
+        plan = plan_clocks(tim, n - 1, t_end, freeze=True)
+        runs = [({}, ())]
+    else:
+        t_end = ev(first.get("t_run", "0"), {"t_rd": ev(first.get("t_rd", "0"), {})})
+        check(close(ev(first.get("t_rd", "0"), {}), read(1)), f"{tag}: the output of period 1 (branch a's first hold) is read t_bp before its hold switches open")
+        check(close(t_end, read(1) + 1e-9), f"{tag}: run ends 1 ns after the read ({t_end:.6g} s)")
+        plan = plan_clocks(tim, int(t_end // T) + 1, t_end, freeze=False)
+        # the autozero-off run: az held low, the bench switches on az's phases
+        ctl = text[text.lower().find(".control"):].lower()
+        off = re.search(r"alter\s+eaz\s+gain\s*=\s*0\b", ctl) and re.search(r"alter\s+eazx\s+gain\s*=\s*1\b", ctl)
+        check(bool(off), f"{tag}: the second run alters Eaz to gain 0 and Eazx to gain 1 (autozero off)")
+        sw = re.findall(r"^S\w+\s+(\S+)\s+vcm\s+azx\s+0\s", text, re.M | re.I)
+        check(sorted(x.lower() for x in sw) == ["outn", "outp", "x1.xn", "x1.xp"],
+              f"{tag}: bench switches from x1.xp, x1.xn, outp, outn to vcm on azx ({sw})")
+        runs = [({}, ()), ({"eaz": 0.0, "eazx": 1.0}, ("az",))]
+    t = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ps in plan.values() for q in ps for p in q if 0 <= p <= t_end])
+    for gains, zero in runs:
+        sub = tag + (" (autozero off)" if zero else "")
+        compare_clocks(t, src, plan, vdd, te, sub, gains, zero)
+        if zero:
+            got = wave("azx", t, src, gains)
+            check(got is not None and np.allclose(got, plan_wave(t, plan["az"], vdd, te), atol=1e-6 * vdd),
+                  f"{sub}: the bench switches close on az's phases")
+
+
 def main():
     spec_path, build, sources = sys.argv[1], sys.argv[2], sys.argv[3:]
     spec = yaml.safe_load(open(spec_path))
@@ -202,7 +434,14 @@ def main():
                         check(close(prm[key], tim[key]), f"{tag}: deck {key} {prm[key]}, spec {tim[key]}")
                 # the clock plan the spec describes: a track/hold clock (t_track)
                 # or the filter's two phases (t_phase)
-                (track_clocks if "t_track" in tim else phase_clocks)(text, prm, tim, tag, pname)
+                # (the delay block's plan, with its bottom-plate delay t_bp, has a
+                # check of its own)
+                if "t_track" in tim:
+                    track_clocks(text, prm, tim, tag, pname)
+                elif "t_bp" in tim:
+                    adb_clocks(text, tim, op, tag, pname)
+                else:
+                    phase_clocks(text, prm, tim, tag, pname)
                 if "nsamp" in extra:
                     m = re.search(r"^let nsamp = (\S+)", text, re.M)
                     check(bool(m) and float(m.group(1)) == extra["nsamp"], f"{tag}: nsamp {m.group(1) if m else None}")

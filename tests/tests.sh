@@ -87,6 +87,8 @@ run_test ota_checks_pex             $K $PY tests/ota_checks.py "$BUILD" pex
 run_test ota_doc_check              $PY tests/ota_doc_check.py "$BUILD"
 # the OTA benches' Tian loop-gain probe against a loop of known gain (both modes)
 run_test tian_probe                 $K python3 tests/tian_probe.py
+# the delay block's schematic sizes (hold capacitors, switches and their dummies) = the design file
+run_test adb_vs_design              $PY tests/adb_vs_design.py
 # the OTA's spec (operating point, hold network, load, clock plan, gain limits) = the design file
 run_test ota_vs_design              $K $PY tests/ota_vs_design.py
 # sample_branch's settling and Cs against closed forms from the kit models

@@ -1,0 +1,211 @@
+#--------------------------------------------------------------
+# CACE datasheet: adb (full form)
+# Autozeroed mismatch-free delay block: the ota with two rotating hold
+# branches per side (book Fig. 4-3(c), Fig. 6-4).
+#
+# Run through mk/cace.mk (make cace-adb-schematic). Limits, operating point,
+# timing and corners are NOT kept here: scripts/cace_datasheet.py fills them
+# from spec/adb.yaml (the one source) and derives the CI form.
+# Result values are SI inside CACE (unit: scales the limits).
+#--------------------------------------------------------------
+name: adb
+description: Autozeroed mismatch-free delay block (ota, two rotating hold branches per side with break switches, nMOS switches with half-size dummies)
+PDK: sky130A
+cace_format: 5.2
+
+authorship:
+  designer: norgen
+  company: norgen
+  license: Apache-2.0
+
+paths:
+  root: ..
+  schematic: xschem
+  layout: gds
+  netlist: netlist
+  templates: cace/templates/adb
+  scripts: cace/scripts
+  runs: runs
+
+pins:
+  inp: {display: inp, description: "Positive input (the held x[n])", type: signal, direction: input}
+  inn: {display: inn, description: "Negative input", type: signal, direction: input}
+  outp: {display: outp, description: "Positive output (tap)", type: signal, direction: output}
+  outn: {display: outn, description: "Negative output", type: signal, direction: output}
+  vdd: {display: vdd, description: "Supply 3.0-3.6 V", type: power, direction: inout}
+  iref: {display: iref, description: "Reference current in (10 uA into the pin)", type: signal, direction: inout}
+  vcm: {display: vcm, description: "Common-mode reference", type: signal, direction: input}
+  vss: {display: vss, description: "Ground", type: ground, direction: inout}
+  az: {display: az, description: "Autozero (OTA reset) in every phase A", type: digital, direction: input}
+  azb: {display: azb, description: "az complement (dummies)", type: digital, direction: input}
+  sa: {display: sa, description: "Branch a samples (phase A of n = 0 mod 10)", type: digital, direction: input}
+  sab: {display: sab, description: "sa complement", type: digital, direction: input}
+  va: {display: va, description: "Branch a to the virtual ground (sampling and hold)", type: digital, direction: input}
+  vab: {display: vab, description: "va complement", type: digital, direction: input}
+  ha: {display: ha, description: "Branch a holds (phase B of n = 1..5 mod 10)", type: digital, direction: input}
+  hab: {display: hab, description: "ha complement", type: digital, direction: input}
+  sb: {display: sb, description: "Branch b samples (phase A of n = 5 mod 10)", type: digital, direction: input}
+  sbb: {display: sbb, description: "sb complement", type: digital, direction: input}
+  vb: {display: vb, description: "Branch b to the virtual ground", type: digital, direction: input}
+  vbb: {display: vbb, description: "vb complement", type: digital, direction: input}
+  hb: {display: hb, description: "Branch b holds (phase B of n = 6..9, 0 mod 10)", type: digital, direction: input}
+  hbb: {display: hbb, description: "hb complement", type: digital, direction: input}
+  ph1: {display: ph1, description: "CMFB phase 1 (phase A)", type: digital, direction: input}
+  ph2: {display: ph2, description: "CMFB phase 2 (phase B)", type: digital, direction: input}
+
+# every condition comes from spec/adb.yaml (cace_datasheet.py refuses a value here)
+default_conditions:
+  vcm:
+    display: Input and output common mode (from spec)
+    unit: V
+  vfs:
+    display: Differential full-scale amplitude, +/- vfs (from spec)
+    unit: V
+  tol:
+    display: Settling band (from spec)
+    unit: V
+  iref:
+    display: Reference current into iref (from spec)
+    unit: A
+  cl_w:
+    display: Load MiM side per output (from spec)
+  a_min:
+    display: OTA gain of the design, for -1/A_min (from spec)
+  n_periods:
+    display: Input periods of the transient bench (from spec)
+  seq_seed:
+    display: Seed of the pseudo-random input sequence (from spec)
+  wrong_tol:
+    display: Distance from the right sample that counts as wrong (from spec)
+    unit: V
+  vdd:
+    display: Supply (from spec, per bench)
+    unit: V
+  pvt:
+    display: PVT point DEV_RC_TEMP (from spec and the corner report)
+  t_phase:
+    display: Clock phase (from spec)
+    unit: s
+  t_nonoverlap:
+    display: Non-overlap (from spec)
+    unit: s
+  t_edge:
+    display: Clock edge (from spec)
+    unit: s
+  t_bp:
+    display: Bottom-plate delay, az before the other phase-A switches (from spec)
+    unit: s
+  t_break_lead:
+    display: va/vb fall this long before sa/ha (from spec)
+    unit: s
+  t_window:
+    display: Settling window (from spec)
+    unit: s
+
+parameters:
+  tran:
+    display: Delay, gain, settling and current over a pseudo-random sequence
+    description: >
+      n_periods input periods of a pseudo-random held differential input (Park-Miller LCG from seq_seed; the samples this ADB takes at the ends of the range, x[0] = +vfs and x[10] = -vfs), the clock plan of spec/adb.yaml, the next stage's MiM on each output. Every phase-B output of periods 1..n_periods-1, read t_bp before the hold switches open, against the input of the period the plan says it samples (5 floor((m-1)/5)): wrong = how many are further than wrong_tol; gain = regression slope, gain error in ppm and over -1/A_min; tap 1 error and the change per re-hold of x[0]. The last phase B is held on: settling of x[10] to tol of its settled value from the start of that phase, and its error at the read point. Mean vdd current up to the last read.
+    spec:
+      wrong:
+        display: Outputs not the right sample
+        maximum:
+          value: any
+      gain_err_ppm:
+        display: Gain error (ppm)
+        minimum:
+          value: any
+        maximum:
+          value: any
+      gain_ratio:
+        display: Gain error over -1/A_min
+        typical:
+          value: any
+      tap1_ppm:
+        display: Error of x[0]'s first output (ppm of x[0])
+        typical:
+          value: any
+      droop_ppm:
+        display: Change of x[0]'s output per re-hold (ppm of x[0])
+        typical:
+          value: any
+      err_max_mV:
+        display: Largest distance of an output from its sample
+        unit: mV
+        typical:
+          value: any
+      t_settle_ns:
+        display: Settling to tol, full-scale sample
+        unit: ns
+        maximum:
+          value: any
+      e_window_mV:
+        display: Error at the read point against the settled value
+        unit: mV
+        maximum:
+          value: any
+      idd_uA:
+        display: Mean supply current
+        unit: uA
+        maximum:
+          value: any
+    tool:
+      ngspice:
+        template: tran.sch
+        format: ascii
+        suffix: .data
+        variables: [wrong, gain_err_ppm, gain_ratio, tap1_ppm, droop_ppm, err_max_mV, t_settle_ns, e_window_mV, idd_uA]
+
+  offset_mc:
+    display: Output offset with and without autozero over mismatch
+    description: >
+      Fixed-seed mismatch samples (DEV_mm corner files, seed = iteration number, setseed + mc_source). Input at 0 differential; one sample-hold cycle of the clock plan (branch a samples in phase A of period 0, holds in phase B of period 1), the output read t_bp before the hold switches open. The same sample again with the autozero disabled (az held low; the virtual grounds tied to vcm by bench switches in every phase A, so the branch samples vin - vcm and the OTA's offset reaches the output). cace/scripts/adb_offset_mc.py: |mean| + 3 sigma of each, their ratio (the suppression), and the slope of the autozeroed offset over the other across the samples (what of the OTA's offset leaks through).
+    spec:
+      vos_az:
+        display: Output offset with autozero, per sample
+        unit: mV
+        typical:
+          value: any
+      vos_noaz:
+        display: Output offset without autozero, per sample
+        unit: mV
+        typical:
+          value: any
+      offset_3sigma_mV:
+        display: Offset with autozero, abs(mean) + 3 sigma
+        unit: mV
+        maximum:
+          value: any
+      offset_mean_mV:
+        display: Offset with autozero, mean
+        unit: mV
+        typical:
+          value: any
+      offset_sigma_mV:
+        display: Offset with autozero, sigma
+        unit: mV
+        typical:
+          value: any
+      offset_noaz_3sigma_mV:
+        display: Offset without autozero, abs(mean) + 3 sigma
+        unit: mV
+        minimum:
+          value: any
+      suppression:
+        display: 3-sigma offset with autozero over without
+        maximum:
+          value: any
+      leak_slope:
+        display: Slope of the autozeroed offset over the other, across the samples
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: offset_mc.sch
+        format: ascii
+        suffix: .data
+        collate: iterations
+        variables: [vos_az, vos_noaz]
+        script: adb_offset_mc.py
+        script_variables: [offset_3sigma_mV, offset_mean_mV, offset_sigma_mV, offset_noaz_3sigma_mV, suppression, leak_slope]

@@ -1,0 +1,119 @@
+# adb: autozeroed mismatch-free delay block of the filter (issue 12): the
+# ota with two rotating hold branches per side (book Fig. 4-3(c), line
+# ~1440-1478, Table 4-1 row (c); rotating branches and break switches, Fig.
+# 6-4, line ~1985; docs/hand_analysis.md sections 2, 6-8). The benches run
+# it as ADB 0 of the filter's five: it samples the held input x[n] in phase A
+# of every period n = 0 (mod 5), branch a in n = 0 (mod 10), branch b in
+# n = 5 (mod 10), and gives each sample in phase B of the five periods after
+# (taps 1-5). Limits here are the ones in force (the CACE datasheet is filled
+# from this file); `brief` is the figure as the issue or the design file
+# (spec/interp_l2_design.yaml) gives it.
+block: adb
+# schematic only until the block is laid out
+sources: [schematic]
+# the benches sweep the supply (the clocks swing rail to rail with it)
+level: vdd
+
+operating:
+  vcm: 1.0          # V, input and output common mode (design common_mode.vcm)
+  vfs: 1.0          # V, differential full-scale amplitude, +/- vfs (design vfs_diff)
+  tol: 0.001        # V, settling band: 0.1% of the full-scale amplitude
+  iref: 1.0e-5      # A, reference current into the iref pin (the ota's)
+  cl_w: 43.6        # um, square MiM load per side: 3.81 pF, the next stage (design ota.uses.adb_hold.c_l)
+  a_min: 2029.94    # the OTA gain the design asks (design ota_gain.a_min): the gain row's -1/A_min
+  n_periods: 12     # input periods of the transient bench (the input sequence has this many samples)
+  seq_seed: 12      # seed of the pseudo-random input sequence (Park-Miller LCG in the deck)
+  wrong_tol: 0.01   # V, an output further than this from the sample the clock plan names counts as wrong
+
+# Clock plan (design timing; book Fig. 4-3(c), Fig. 6-4). Input period
+# T = 2 t_phase: phase A, then phase B. A switch of either phase rises at the
+# start of its phase and starts to fall t_phase - t_nonoverlap - t_edge
+# later; edges are linear ramps of t_edge. Per clock:
+#   az   every phase A (the OTA resets), falling t_bp (the bottom-plate
+#        delay) before the other phase-A switches
+#   ph1  every phase A, ph2 every phase B (the OTA's SC CMFB)
+#   sa   phase A of n = 0 (mod 10)   sb   phase A of n = 5 (mod 10)
+#   ha   phase B of n = 1..5         hb   phase B of n = 6..9, 0 (mod 10)
+#   va   sa's phase A and ha's phases B, falling t_break_lead before them
+#   vb   the same for branch b
+#   x b  (azb, sab, ...): vdd - x, edges aligned
+# The output in phase B of period m is read t_bp before the hold switches
+# start to open (t_edge + t_window after they start to close): the sample
+# of the branch holding then. In phase A the OTA is in reset (not a signal).
+# The transient bench starts in phase A of period 0 (clocks high, the
+# operating point taken there) and, after the phase B of its last period,
+# holds that phase for the rest of the run (3 t_window after it began), so
+# that the last output's settled value is known.
+timing:
+  unit: ns
+  t_phase: 125.0
+  t_nonoverlap: 2.5
+  t_edge: 0.5
+  t_bp: 1.0          # design t_bottom_plate_delay
+  # va/vb fall this long before sa and ha: the virtual-ground (break) switch
+  # opens first, as the hand analysis (section 2) has it. With 0 (the break
+  # switches opening with the sampling and hold switches) the CI corners gave
+  # a gain error of -2200 .. -3800 ppm (supply-dependent: charge injection of
+  # SI and SO onto the virtual-ground net) and -780 .. -1550 ppm per re-hold;
+  # with t_bp, -900 .. -1000 ppm and -260 .. -320 ppm
+  t_break_lead: 1.0
+  t_window: 120.5    # design settling_window: t_phase - t_nonoverlap - t_bp - 2 t_edge
+
+# What each bench runs (see spec/sample_branch.yaml for the keys). The
+# block's corners are ranked by the OTA's input device (its gain and speed
+# set the rows); `points` lists [device, temperature] pairs: CI runs the
+# typical point and the two measured extremes at both supplies; make runs
+# all five device files at -40/27/125 C. rc: the R/C corner worst for the rows.
+benches:
+  tran:
+    device: pfet_g5v0d10v5
+    rc: hh            # high C: the slowest settling
+    full: {devices: [all], temps: [-40, 27, 125], vdd: [3.0, 3.6]}
+    ci: {points: [[tt, 27], [slowest, 125], [fastest, -40]], vdd: [3.0, 3.6]}
+  offset_mc:
+    device: pfet_g5v0d10v5
+    rc: nn
+    # mismatch on at the typical point and at the slowest input-pair corner
+    # hot (spec/ota.yaml's offset_mc plan); one sample-hold cycle a sample
+    full: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 30}
+    ci: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 8}
+
+rows:
+  - id: tran.wrong
+    text: Phase-B outputs (read t_bp before the hold switches open, periods 1 to n_periods-1) further than wrong_tol (10 mV) from the input sample the clock plan names
+    max: 0
+    brief: "every output the right sample, in the right phase (issue 12: the delay itself)"
+  - id: tran.gain_err_ppm
+    text: Gain error (regression slope of the outputs against the right input samples, minus 1), in ppm
+    min: -492.6
+    max: 492.6
+    brief: "-mu = -1/A (book Table 4-1 (c)); design A_min 2030: within 1/A_min = 493 ppm"
+  - id: tran.t_settle_ns
+    text: Settling of a full-scale sample (x = -vfs, from the reset level) to within tol of the settled value, from the start of phase B
+    unit: ns
+    max: 120.5
+    brief: "0.1% within the 120.5 ns phase window (design settling_window)"
+  - id: tran.e_window_mV
+    text: Error of that output at the read point against its settled value (a long hold)
+    unit: mV
+    max: 1
+    brief: "0.1% of 1 V at the end of the window"
+  - id: tran.idd_uA
+    text: Mean supply current over the run (vdd pin; iref and the clocks from sources of their own)
+    unit: uA
+    max: 250
+    brief: "the ota's budget (spec/ota.yaml op.idd): the switches draw nothing from vdd"
+  - id: offset_mc.offset_3sigma_mV
+    text: Output offset with autozero, |mean| + 3 sigma over fixed-seed mismatch samples (input 0, phase B after one sample-hold cycle)
+    unit: mV
+    max: 0.155
+    brief: "hand analysis section 8: 0.05 mV sigma of charge injection per AZ'd stage (3 sigma 0.15 mV) plus 3 x the OTA residue mu/(1+mu)^2 x 2.9 mV = 1.4 uV (design estimates.offset)"
+  - id: offset_mc.offset_noaz_3sigma_mV
+    text: The same with the autozero disabled (az low; the virtual grounds tied to vcm in phase A by bench switches, so the branch samples vin - vcm and the OTA offset reaches the output, Fig. 4-3(b)-like)
+    unit: mV
+    min: 1
+    brief: "proves the bench lets the OTA offset through: gamma = 1/(1+mu) of the ota's 3-sigma 5 mV (spec/ota.yaml offset_mc)"
+  - id: offset_mc.suppression
+    text: Offset suppression, the autozeroed 3-sigma offset over the one without autozero
+    max: 0.05
+    brief: "book mu/(1+mu)^2 = 2e-4 at A 5000; charge injection, not the OTA, sets what is left: 0.05 keeps the injection budget's 3 sigma (0.15 mV) under a twentieth of the OTA's 3 sigma"

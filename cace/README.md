@@ -50,3 +50,12 @@ fails or any row does not pass; export always happens first.
   Clock edges sit 25 ps off the 0.1 ns noise grid (coinciding breakpoints stop ngspice with
   "timestep too small"). Scalars cross analyses as shell variables (FINDINGS F5).
 - Cs: raw as extracted, and corrected for the MiM strip overcount (FINDINGS F3).
+- adb (`templates/adb/`, clock plan in spec/adb.yaml `timing`): every clock pin is PULSE sources in
+  series (one per period it runs in), complements `vdd - x` by E sources; phase-A clocks start high,
+  the operating point taken in phase A of period 0 (the idle branch's plates by `.ic`, FINDINGS F11).
+  `tran`: 12 periods of a Park-Miller input sequence (x0 = +vfs, x10 = -vfs), every phase-B output
+  read t_bp before its hold switches open against the input of its sampling period; the last phase B
+  held on for the settled value. `offset_mc`: one sample-hold cycle per mismatch sample, then the same
+  sample with the autozero off (`alter eaz gain = 0`, bench switches on az's phases);
+  `scripts/adb_offset_mc.py` takes the spreads, their ratio and the leak slope.
+  `tests/bench_vs_spec.py` rebuilds every clock pin's waveform from the deck and holds it to the plan.

@@ -128,3 +128,15 @@ workaround and its entry here leave together.
   inductors (a DC short, open above ~10 Hz for the pF there) and hold the SC
   CMFB's steady-state charge by a two-step servo (docs/ota_design.md).
 - **Gone when.** Not tested: the inductors are right either way.
+
+## F11. A 1 GH inductor on a node that a switch later isolates stops the transient
+
+- **Seen.** In the delay block's benches, F10's 1 GH inductors from the idle
+  branch's floating hold-capacitor plates to vcm gave "timestep too small"
+  near the first clock edges (at 6 fs with the CMFB servo on, at the first
+  sampling switch's edge, 117 ns, with it held), where the same deck without
+  them runs.
+- **Workaround.** The adb benches define those plates for the operating point
+  with `.ic` (held there during the operating point, released at t = 0); the
+  inductors stay where no switch acts on the node (the CMFB servo of vcmfb).
+- **Gone when.** Not tested: `.ic` is right either way.

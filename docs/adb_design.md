@@ -115,3 +115,45 @@ virtual ground, so the difference enters only through the OTA's finite gain;
 its size (a few fF against 995 fF) wants the extracted figure in the next
 simulation round, and equal lengths (rn taken round the array's top) cost
 ~80 um of metal3 per net.
+
+## Benches (schematic, CI form; not yet in the block list)
+
+`spec/adb.yaml`, `cace/adb.yaml`, `cace/templates/adb/{tran,offset_mc}.sch`
+(`make cace-adb-schematic MODE=ci`, 95 s; `tests/adb_checks.py` cross-checks
+current, offset and gain). The block is not in `mk/blocks.mk` yet: its gain
+row does not pass, and CI runs every listed block's rows.
+
+| row | worst (CI corners) | limit | |
+|---|---|---|---|
+| tran.wrong (outputs not the sample the clock plan names) | 0 | 0 | pass |
+| tran.gain_err_ppm (slope over taps 1-5) | -997 ppm | +/-492.6 (1/A_min) | **miss** |
+| tap 1 alone / change per re-hold | -669 / -319 ppm | (reported) | |
+| tran.t_settle_ns | 60.4 ns (ss 125 C, 3.6 V) | 120.5 | pass |
+| tran.e_window_mV | 0.040 mV | 1 | pass |
+| tran.idd_uA | 202.2 uA (= the ota's op.idd within 0.1%) | 250 | pass |
+| offset_mc.offset_3sigma_mV (with autozero) | 0.065 mV (sigma 0.022) | 0.155 | pass |
+| offset_mc.offset_noaz_3sigma_mV (autozero off) | 7.47 mV | >= 1 | pass |
+| offset_mc.suppression | 0.0088 | 0.05 | pass |
+
+Suppression 0.0088 against the book's mu/(1+mu)^2 = 2e-4 (Table 4-1 (c)):
+switch charge injection, not the OTA, sets the residue. The autozero-open
+fault (tests/cases/faults/spec_adb_az_open.fault, SAZP/SAZN gates on vss) puts
+the offset at 6.1 mV.
+
+The gain miss is a design finding, not a bench error:
+- The first output of a sample (tap 1) is -669 ppm: -mu (1 + Cp/C), with Cp
+  the OTA input node's ~0.3 pF (the pair, the neutralisation devices, the
+  switches) over the 995 fF hold capacitor: the book's -mu (Table 4-1 (c)) is
+  without parasitics (its Fig. 4-4(c)-(d) shows them raising every circuit's
+  error).
+- Each re-hold loses another ~-320 ppm: the virtual ground is reset in every
+  phase A while the holding branch floats, and each reconnection shares the
+  branch's charge with the node again. So the five taps of a block differ by
+  ~1300 ppm, which the hand analysis' equal -mu per tap (section 4, image
+  attenuation) does not hold.
+- Opening the break switch 1 ns before the sampling and hold switches
+  (`timing.t_break_lead`) took the error from -2200 .. -3800 ppm to this.
+Next: the image attenuation re-estimated with tap-dependent gains (the binding
+40 dB row has 10 dB of margin in the hand analysis), then either a limit with
+that reason or a hold that does not re-share (e.g. no reset of the virtual
+ground between re-holds of one branch).
