@@ -33,7 +33,7 @@ import sys
 import yaml
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from verdict import ROOT, bad, check  # noqa: E402
+from verdict import ROOT, bad, check, within  # noqa: E402
 import corners  # noqa: E402
 
 
@@ -53,11 +53,6 @@ def by_corner(res, rid):
     return {}
 
 
-def within(name, got, est, lo, hi, where):
-    r = got / est if est else float("inf")
-    return lo <= r <= hi, f"{name} {where}: reported {got:.4g}, estimate {est:.4g}, ratio {r:.3f} ({lo} .. {hi})"
-
-
 def checks(res, ota, design, spec):
     """list of (ok, text) for every check on the figures in `res`"""
     out = []
@@ -73,30 +68,22 @@ def checks(res, ota, design, spec):
             k = key(c["pvt"], c["vdd"])
             a, src = (10 ** (a0[k] / 20), "ota a0") if k in a0 else (a_min, "design a_min")
             out.append(within("gain", v, -1e6 / a, 0.6, 1.6, f"{c['pvt']} @ {c['vdd']} V (-1/A, A {a:.0f} from {src})"))
-    # offset without autozero vs the ota's input offset
-    vos = by_corner(ota, "offset_mc.vos_3sigma_mV")
-    e = byid.get("offset_mc.offset_noaz_3sigma_mV")
-    if not e or not e["values"]:
-        out.append((False, "noaz: no offset without autozero reported"))
-    else:
+    # offset without autozero vs the ota's input offset; supply current vs
+    # the ota's operating point (the switches draw nothing)
+    for name, rid, ref, oref, lo, hi in (
+            ("noaz", "offset_mc.offset_noaz_3sigma_mV", "ota vos 3 sigma", "offset_mc.vos_3sigma_mV", 0.8, 2.0),
+            ("current", "tran.idd_uA", "ota op.idd", "op.idd", 0.97, 1.03)):
+        est = by_corner(ota, oref)
+        e = byid.get(rid)
+        if not e or not e["values"]:
+            out.append((False, f"{name}: no {rid} reported"))
+            continue
         for c, v in zip(e["conditions"], e["values"]):
             k = key(c["pvt"], c["vdd"])
-            if k not in vos:
-                out.append((False, f"noaz: no ota offset at {c['pvt']} {c['vdd']} V"))
+            if k not in est:
+                out.append((False, f"{name}: no {oref} of the ota at {c['pvt']} {c['vdd']} V"))
                 continue
-            out.append(within("noaz", v, vos[k], 0.8, 2.0, f"{c['pvt']} @ {c['vdd']} V (ota vos 3 sigma)"))
-    # supply current vs the ota's operating point
-    idd = by_corner(ota, "op.idd")
-    e = byid.get("tran.idd_uA")
-    if not e or not e["values"]:
-        out.append((False, "current: no supply current reported"))
-    else:
-        for c, v in zip(e["conditions"], e["values"]):
-            k = key(c["pvt"], c["vdd"])
-            if k not in idd:
-                out.append((False, f"current: no ota op.idd at {c['pvt']} {c['vdd']} V"))
-                continue
-            out.append(within("current", v, idd[k], 0.97, 1.03, f"{c['pvt']} @ {c['vdd']} V (ota op.idd)"))
+            out.append(within(name, v, est[k], lo, hi, f"{c['pvt']} @ {c['vdd']} V ({ref})"))
     # worst is the worst
     for r in spec["rows"]:
         e = byid.get(r["id"])

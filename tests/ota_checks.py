@@ -36,7 +36,7 @@ import sys
 import yaml
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from verdict import ROOT, bad, check  # noqa: E402
+from verdict import ROOT, bad, check, within  # noqa: E402
 import corners  # noqa: E402
 import devices  # noqa: E402
 from cace_runs import optable, runs_of, side  # noqa: E402
@@ -79,11 +79,6 @@ def kit_figures(spec):
     size = {n: (float(w), float(l), int(m)) for n, w, l, m in
             re.findall(r"\{name=(M\w+)\nW=(\S+)\nL=(\S+)\nnf=1\nmult=(\d+)", sch)}
     return dict(c_tot=c_l + 3 * c_u + 6 * c_u / 2, avt=avt, size=size)
-
-
-def within(name, got, est, lo, hi, where):
-    r = got / est if est else float("inf")
-    return lo <= r <= hi, f"{name} {where}: reported {got:.4g}, estimate {est:.4g}, ratio {r:.3f} ({lo} .. {hi})"
 
 
 def checks(res, op, spec, kit):

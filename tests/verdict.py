@@ -14,3 +14,9 @@ def check(ok, what):
     print(("ok    " if ok else "WRONG ") + what)
     if not ok:
         bad.append(what)
+
+
+def within(name, got, est, lo, hi, where):
+    """(ok, text): a figure over its independent estimate inside [lo, hi]"""
+    r = got / est if est else float("inf")
+    return lo <= r <= hi, f"{name} {where}: reported {got:.4g}, estimate {est:.4g}, ratio {r:.3f} ({lo} .. {hi})"
