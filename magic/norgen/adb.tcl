@@ -105,18 +105,6 @@ proc norgen::adb_array_params {p br} {
         tops [list lp$br rp$br ln$br rn$br] grid [dict get $p grid] dummy vss prefix CH$br]
 }
 
-# draw with labels off under a translation (or a full transform)
-proc norgen::adb_quiet {xf cmd} {
-    variable labels_on
-    push_xform $xf
-    set saved $labels_on
-    set labels_on 0
-    set r [uplevel 1 $cmd]
-    set labels_on $saved
-    pop_xform
-    return $r
-}
-
 proc norgen::adb_draw {params} {
     set p [adb_check $params]
     set dev [dict get $p dev]
@@ -132,8 +120,8 @@ proc norgen::adb_draw {params} {
     set ota [ota_draw {ports 0}]
     # dry run: extents of an array and a switch at the origin
     magic::load _adb_scratch -silent
-    set arr0 [adb_quiet {1 0 0 0 1 0} {mimratio_draw [adb_array_params $p a]}]
-    set sw0 [adb_quiet {1 0 0 0 1 0} {nswitch_draw $swp}]
+    set arr0 [quiet {1 0 0 0 1 0} {mimratio_draw [adb_array_params $p a]}]
+    set sw0 [quiet {1 0 0 0 1 0} {nswitch_draw $swp}]
     magic::load $top -silent
     magic::cellname delete _adb_scratch
 
@@ -215,7 +203,7 @@ proc norgen::adb_draw {params} {
     push_xform [list 1 0 [expr {-$odx}] 0 1 [expr {-$ody}]]
     set arr [dict create]
     foreach br {a b} dy [list $ady $bdy] {
-        set r [adb_quiet [list 1 0 $adx 0 1 $dy] {mimratio_draw [adb_array_params $p $br]}]
+        set r [quiet [list 1 0 $adx 0 1 $dy] {mimratio_draw [adb_array_params $p $br]}]
         # its buses back in the block's frame (the result is placed)
         foreach k {buses topbuses} {
             dict for {n v} [dict get $r $k] {
@@ -245,7 +233,7 @@ proc norgen::adb_draw {params} {
         lassign [dict get $swl $name] a b gc
         set slot [expr {$rx0 + $j * $spitch}]
         if {$j < $nsw / 2} { set xf [list 1 0 [g [expr {$slot - $sx0}]] 0 1 $sdy] } else { set xf [list -1 0 [g [expr {$slot + $sx1}]] 0 1 $sdy] }
-        set r [adb_quiet $xf {nswitch_draw [list w $sw l $sl a $a b $b g $gc gb ${gc}b vss vss prefix $name]}]
+        set r [quiet $xf {nswitch_draw [list w $sw l $sl a $a b $b g $gc gb ${gc}b vss vss prefix $name]}]
         lappend lines {*}[dict get $r lines]
         # terminals, local: centres of ta tb tg tgb (the dry run's, at the origin)
         foreach k {ta tb tg tgb} {
@@ -293,7 +281,7 @@ proc norgen::adb_draw {params} {
         via via3 [list [expr {$x - $v3}] [expr {$yl - $v3}] [expr {$x + $v3}] [expr {$yl + $v3}]]
     }
     set xlen [g [expr {$xbus - 2*$ex}]]
-    adb_quiet [list 1 0 $ex 0 1 $cbdy] {clkbus_draw [dict merge $cb [list len $xlen]]}
+    quiet [list 1 0 $ex 0 1 $cbdy] {clkbus_draw [dict merge $cb [list len $xlen]]}
 
     # ---- the band: a metal3 stub from each terminal up to its track, the
     # tracks (metal2) from the leftmost stub to the spine (or the left edge)

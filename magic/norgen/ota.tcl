@@ -95,10 +95,11 @@ proc norgen::ota_check {params} {
         if {[dict get $dev $n m] % 2} { error "norgen::ota: $n m=[dict get $dev $n m] must be even (split about the centre, or pairs of fingers)" }
     }
     set pat [dict get $p pattern]
-    set rows [expr {$pat eq "cc" ? 2 : [llength [diffpair_rows $pat [dict get $dev M1 m]]]}]
+    set prows [diffpair_rows $pat [dict get $dev M1 m]]
+    set rows [llength $prows]
     if {$pat ne "cc"} {
         # an explicit pattern must place every finger of M1 (A) and M2 (B)
-        set all [concat {*}[diffpair_rows $pat [dict get $dev M1 m]]]
+        set all [concat {*}$prows]
         set na [llength [lsearch -all -exact $all A]]
         set nb [llength [lsearch -all -exact $all B]]
         if {$na != [dict get $dev M1 m] || $nb != [dict get $dev M2 m]} {
@@ -110,6 +111,7 @@ proc norgen::ota_check {params} {
     }
     dict set p dev $dev
     dict set p sch $dir
+    dict set p pair_rows $rows
     return $p
 }
 
@@ -149,7 +151,7 @@ proc norgen::ota_groups {p} {
         ratios [list [_v $dev MB2 m] $m9 [_v $dev MB3 m] [_v $dev MB9 m]] cascode 0 nd 0 order $ord \
         s vdd g vbpt b vdd dprefix td prefix T] {td0 vbpt td1 tail td2 vbnc td3 vbn}]
     # input pair with its dummies and neutralisation row
-    set rows [expr {[dict get $p pattern] eq "cc" ? 2 : [llength [diffpair_rows [dict get $p pattern] [_v $dev M1 m]]]}]
+    set rows [dict get $p pair_rows]
     dict set g pair [list diffpair [list type p w [_v $dev M1 W] l [_v $dev M1 L] nf [_v $dev M1 m] \
         pattern [dict get $p pattern] nd [expr {[_v $dev MDP m] / (2*$rows)}] nn [_v $dev MN1 m] \
         ga inp gb inn da n1 db n2 s tail b vdd prefix P] {}]
@@ -207,14 +209,8 @@ proc norgen::ota_groups {p} {
 # Draw one group at translation (dx, dy), labels off; returns its result
 # dict with the map applied to tracks and netlist lines
 proc norgen::ota_draw_group {plan dx dy} {
-    variable labels_on
     lassign $plan kind params map
-    push_xform [list 1 0 $dx 0 1 $dy]
-    set saved $labels_on
-    set labels_on 0
-    set res [${kind}_draw $params]
-    set labels_on $saved
-    pop_xform
+    set res [quiet [list 1 0 $dx 0 1 $dy] [list ${kind}_draw $params]]
     if {[dict exists $res tracks]} {
         set t [dict create]
         dict for {n ys} [dict get $res tracks] {

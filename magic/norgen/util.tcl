@@ -102,6 +102,19 @@ proc norgen::pop_xform {} {
     set xstack [lrange $xstack 0 end-1]
 }
 
+# Run cmd (a script, in the caller's scope) under transform xf with labels
+# off: a block drawing a primitive inside it labels the nets itself.
+proc norgen::quiet {xf cmd} {
+    variable labels_on
+    push_xform $xf
+    set saved $labels_on
+    set labels_on 0
+    set r [uplevel 1 $cmd]
+    set labels_on $saved
+    pop_xform
+    return $r
+}
+
 # Standard placements: orientation name + offset.
 proc norgen::orient {o dx dy} {
     switch -- $o {
