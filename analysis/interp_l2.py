@@ -294,12 +294,15 @@ def architecture_section(doc, design, units, k_sum):
         "",
         "| phase of input period n | ADB k = n mod 5 | other ADBs | accumulator | MUX |",
         "|---|---|---|---|---|",
-        "| A (first 125 ns) | OTA reset (AZ); spare branch samples x[n]; the branch with x[n-5] floats | OTA reset; holding branches float | charge transfer: y[2n-2] = sum g_i x[n-1-i] | outputs y[2n-3] = x[n-4] (odd branch); even branch samples the accumulator |",
+        "| A (first 125 ns) | OTA reset (AZ); spare branch samples x[n]; the branch with x[n-5] floats | ADB n-1: OTA reset (it holds nothing); ADBs n-2..n-4: hold on (x[n-2..n-4], one connection from tap 1 to tap 4) | charge transfer: y[2n-2] = sum g_i x[n-1-i] | outputs y[2n-3] = x[n-4] (odd branch); even branch samples the accumulator |",
         "| B (second 125 ns) | outputs x[n-5] (tap 5, its last) | output x[n-1..n-4] (taps 1-4) | samples x[n] (tap 0, the held input) and taps 1-5; OTA reset (AZ) | outputs y[2n-2] (even branch); odd branch samples x[n-3] from tap 3's ADB |",
         "",
         "Latency: x[n] enters in period n, y[2n] leaves in phase B of period n+1 and y[2n+1] = x[n-2] right "
         "after it, in phase A of period n+2 (the half-band's group delay of 5 output samples is in the taps). The ADB giving tap "
-        "3 also feeds the MUX's odd branch: it carries the heaviest load (section 6).",
+        "3 also feeds the MUX's odd branch: it carries the heaviest load (section 6). A branch holds its sample "
+        "from tap 1 to tap 4 without a break and is re-held once, for tap 5, after the float while its ADB samples "
+        "(each float and reconnection costs about -330 ppm of the sample, measured on the `adb` block, "
+        "docs/adb_design.md; the filter reads the taps in phase B only).",
         "",
         f"Non-overlap {T_NONOVERLAP * 1e9:g} ns between phases, edges {T_EDGE * 1e9:g} ns.",
         "",

@@ -36,19 +36,19 @@ pins:
   iref: {display: iref, description: "Reference current in (10 uA into the pin)", type: signal, direction: inout}
   vcm: {display: vcm, description: "Common-mode reference", type: signal, direction: input}
   vss: {display: vss, description: "Ground", type: ground, direction: inout}
-  az: {display: az, description: "Autozero (OTA reset) in every phase A", type: digital, direction: input}
+  az: {display: az, description: "Autozero (OTA reset) in phase A of n = 0, 1 mod 5 (the OTA holds no branch)", type: digital, direction: input}
   azb: {display: azb, description: "az complement (dummies)", type: digital, direction: input}
   sa: {display: sa, description: "Branch a samples (phase A of n = 0 mod 10)", type: digital, direction: input}
   sab: {display: sab, description: "sa complement", type: digital, direction: input}
-  va: {display: va, description: "Branch a to the virtual ground (sampling and hold)", type: digital, direction: input}
+  va: {display: va, description: "Branch a to the virtual ground (sampling and hold, falling t_break_lead before sa/ha)", type: digital, direction: input}
   vab: {display: vab, description: "va complement", type: digital, direction: input}
-  ha: {display: ha, description: "Branch a holds (phase B of n = 1..5 mod 10)", type: digital, direction: input}
+  ha: {display: ha, description: "Branch a holds (phase B of n = 1 to the end of phase B of n = 4 without a break, and phase B of n = 5, mod 10)", type: digital, direction: input}
   hab: {display: hab, description: "ha complement", type: digital, direction: input}
   sb: {display: sb, description: "Branch b samples (phase A of n = 5 mod 10)", type: digital, direction: input}
   sbb: {display: sbb, description: "sb complement", type: digital, direction: input}
   vb: {display: vb, description: "Branch b to the virtual ground", type: digital, direction: input}
   vbb: {display: vbb, description: "vb complement", type: digital, direction: input}
-  hb: {display: hb, description: "Branch b holds (phase B of n = 6..9, 0 mod 10)", type: digital, direction: input}
+  hb: {display: hb, description: "Branch b holds (phase B of n = 6 to the end of phase B of n = 9, and phase B of n = 0, mod 10)", type: digital, direction: input}
   hbb: {display: hbb, description: "hb complement", type: digital, direction: input}
   ph1: {display: ph1, description: "CMFB phase 1 (phase A)", type: digital, direction: input}
   ph2: {display: ph2, description: "CMFB phase 2 (phase B)", type: digital, direction: input}
@@ -106,7 +106,7 @@ parameters:
   tran:
     display: Delay, gain, settling and current over a pseudo-random sequence
     description: >
-      n_periods input periods of a pseudo-random held differential input (Park-Miller LCG from seq_seed; the samples this ADB takes at the ends of the range, x[0] = +vfs and x[10] = -vfs), the clock plan of spec/adb.yaml, the next stage's MiM on each output. Every phase-B output of periods 1..n_periods-1, read t_bp before the hold switches open, against the input of the period the plan says it samples (5 floor((m-1)/5)): wrong = how many are further than wrong_tol; gain = regression slope, gain error in ppm and over -1/A_min; tap 1 error and the change per re-hold of x[0]. The last phase B is held on: settling of x[10] to tol of its settled value from the start of that phase, and its error at the read point. Mean vdd current up to the last read.
+      n_periods input periods of a pseudo-random held differential input (Park-Miller LCG from seq_seed; the samples this ADB takes at the ends of the range, x[0] = +vfs and x[10] = -vfs), the clock plan of spec/adb.yaml, the next stage's MiM on each output. Every phase-B output of periods 1..n_periods-1, read t_bp before the hold switches open, against the input of the period the plan says it samples (5 floor((m-1)/5)): wrong = how many are further than wrong_tol; gain = regression slope, gain error in ppm and over -1/A_min; tap 1 error of x[0], the largest change over taps 2-4 (held on one connection) and tap 5 (re-held after the float of period 5's phase A) against tap 1. The last phase B is held on: settling of x[10] to tol of its settled value from the start of that phase, and its error at the read point. Mean vdd current up to the last read.
     spec:
       wrong:
         display: Outputs not the right sample
@@ -126,8 +126,12 @@ parameters:
         display: Error of x[0]'s first output (ppm of x[0])
         typical:
           value: any
-      droop_ppm:
-        display: Change of x[0]'s output per re-hold (ppm of x[0])
+      hold_drift_ppm:
+        display: Largest change of x[0]'s output from tap 1 over taps 2-4, one connection (ppm of x[0])
+        typical:
+          value: any
+      rehold_ppm:
+        display: Tap 5 (re-held after a float) minus tap 1 (ppm of x[0])
         typical:
           value: any
       err_max_mV:
@@ -155,7 +159,7 @@ parameters:
         template: tran.sch
         format: ascii
         suffix: .data
-        variables: [wrong, gain_err_ppm, gain_ratio, tap1_ppm, droop_ppm, err_max_mV, t_settle_ns, e_window_mV, idd_uA]
+        variables: [wrong, gain_err_ppm, gain_ratio, tap1_ppm, hold_drift_ppm, rehold_ppm, err_max_mV, t_settle_ns, e_window_mV, idd_uA]
 
   offset_mc:
     display: Output offset with and without autozero over mismatch

@@ -212,17 +212,25 @@ def plan_clocks(tim, n_last, t_end, freeze):
     lead = tim.get("t_break_lead", 0.0)
     plan = {}
 
-    def add(clk, phase, k, early=0.0):
+    def add(clk, phase, k, early=0.0, until=None):
+        # a pulse from the start of phase `phase` of period k to the end of
+        # phase B of period `until` (default: its own phase)
         rs = k * T + (tph if phase == "B" else 0.0)
-        fs = rs + tph - tn - te - early
+        last = k if until is None else until
+        fs = (last * T + tph if (phase == "B" or until is not None) else rs) + tph - tn - te - early
         if phase == "A" and k == 0:
             rs = -math.inf
-        if freeze and phase == "B" and k == n_last:
+        if freeze and (last >= n_last) and (phase == "B" or until is not None):
             fs = math.inf
         plan.setdefault(clk, []).append((rs, fs))
+    # az in phase A of the periods in which the OTA holds no branch (n = 0, 1
+    # mod 5); a branch holds from phase B of the period after its sampling to
+    # the end of phase B three periods later without a break (taps 1-4), and
+    # again in phase B of the next sampling period (tap 5)
     for k in range(n_last + 1):
         r = k % 10
-        add("az", "A", k, tim["t_bp"])
+        if k % 5 in (0, 1):
+            add("az", "A", k, tim["t_bp"])
         add("ph1", "A", k)
         add("ph2", "B", k)
         if r == 0:
@@ -231,12 +239,13 @@ def plan_clocks(tim, n_last, t_end, freeze):
         if r == 5:
             add("sb", "A", k)
             add("vb", "A", k, lead)
-        if 1 <= r <= 5:
-            add("ha", "B", k)
-            add("va", "B", k, lead)
-        else:
-            add("hb", "B", k)
-            add("vb", "B", k, lead)
+        for br, first in (("a", 1), ("b", 6)):
+            if r == first:
+                add("h" + br, "B", k, 0.0, k + 3)
+                add("v" + br, "B", k, lead, k + 3)
+            if r == (first + 4) % 10:
+                add("h" + br, "B", k)
+                add("v" + br, "B", k, lead)
     return plan
 
 

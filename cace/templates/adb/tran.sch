@@ -72,44 +72,32 @@ Vcm vcm 0 \{vcm\}
 * (phase A of period 0, where the operating point is taken): they first
 * fall, then rise at the start of each later period they run in. Pulses of
 * one clock in several periods are PULSE sources in series.
-Vaz az azf PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_bp\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap+t_bp\} \{tp\})
+* az: phase A of the periods in which the OTA holds no branch: n = 0, 1 (mod 5)
+Vaz az az2 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_bp\} \{t_edge\} \{t_edge\} \{4*tp+t_phase+t_nonoverlap+t_bp\} \{5*tp\})
+Vaz2 az2 0 PULSE(0 \{vdd\} \{tp\} \{t_edge\} \{t_edge\} \{pw-t_bp\} \{5*tp\})
 Vph1 ph1 ph1f PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{tp\})
 Vph2 ph2 ph2f PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{tp\})
-* branch a: samples in phase A of period 0, holds in phase B of periods 1-5 (mod 10)
+* branch a: samples in phase A of period 0, holds from phase B of period 1 to the end of phase B of period 4 without a break, and again in phase B of period 5 (mod 10)
 Vsa sa 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{19*t_phase+t_nonoverlap\} \{rot\})
-Vha1 ha ha1 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vha2 ha1 ha2 PULSE(0 \{vdd\} \{2*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vha3 ha2 ha3 PULSE(0 \{vdd\} \{3*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vha4 ha3 ha4 PULSE(0 \{vdd\} \{4*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vha5 ha4 haf PULSE(0 \{vdd\} \{5*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vha1 ha ha5 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw\} \{rot\})
+Vha5 ha5 0 PULSE(0 \{vdd\} \{5*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
 Vva0 va va1 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_break_lead\} \{t_edge\} \{t_edge\} \{19*t_phase+t_nonoverlap+t_break_lead\} \{rot\})
-Vva1 va1 va2 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vva2 va2 va3 PULSE(0 \{vdd\} \{2*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vva3 va3 va4 PULSE(0 \{vdd\} \{3*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vva4 va4 va5 PULSE(0 \{vdd\} \{4*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vva5 va5 vaf PULSE(0 \{vdd\} \{5*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vva1 va1 va5 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw-t_break_lead\} \{rot\})
+Vva5 va5 0 PULSE(0 \{vdd\} \{5*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 * branch b: samples in phase A of period 5, holds in phase B of periods 6-9 and 0 (mod 10)
 Vsb sb 0 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb1 hb hb1 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb2 hb1 hb2 PULSE(0 \{vdd\} \{7*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb3 hb2 hb3 PULSE(0 \{vdd\} \{8*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb4 hb3 hb4 PULSE(0 \{vdd\} \{9*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb5 hb4 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vhb1 hb hb5 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw\} \{rot\})
+Vhb5 hb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
 Vvb0 vb vb1 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vvb1 vb1 vb2 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vvb2 vb2 vb3 PULSE(0 \{vdd\} \{7*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vvb3 vb3 vb4 PULSE(0 \{vdd\} \{8*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vvb4 vb4 vb5 PULSE(0 \{vdd\} \{9*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vvb1 vb1 vb5 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw-t_break_lead\} \{rot\})
 Vvb5 vb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-* end of the run: after the phase B of period n_periods-1 every clock keeps
-* its value of that phase (az and ph1 stay low; ph2, ha, va stay high), a
-* long hold that gives the last output its settled value. One-shot pulses:
-* the A-phase pulses of the next period cancelled, the gap to its phase B filled
-Vazf azf 0 PULSE(0 \{-vdd\} \{n_periods*tp\} \{t_edge\} \{t_edge\} \{pw-t_bp\} \{far\})
+* end of the run: after the phase B of period n_periods-1 (= 11: branch a's
+* first hold of x10, which runs on without a break through period 12) the
+* CMFB phases keep their phase-B values (ph1 low, ph2 high), a long hold
+* that gives the last output its settled value: ph1's next pulse cancelled,
+* ph2's gap to its next phase B filled. az is low in period 12 (n = 2 mod 5)
 Vph1f ph1f 0 PULSE(0 \{-vdd\} \{n_periods*tp\} \{t_edge\} \{t_edge\} \{pw\} \{far\})
 Vph2f ph2f 0 PULSE(0 \{vdd\} \{n_periods*tp-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{far\})
-Vhaf haf 0 PULSE(0 \{vdd\} \{n_periods*tp-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{far\})
-Vvaf vaf 0 PULSE(0 \{vdd\} \{n_periods*tp-t_nonoverlap-t_edge-t_break_lead\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap+t_break_lead\} \{far\})
 * complements: vdd - x, edges aligned
 Eazb azb 0 vdd az 1
 Esab sab 0 vdd sa 1
@@ -159,11 +147,16 @@ Lsv x1.x1.vcmfb vf 1e9
 set num_threads=1
 set numdgt=12
 let t_run = (CACE\{n_periods\} - 1) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + 3 * CACE\{t_window\}
-* steps of at most 50 ps: the charge-injection figures (gain, droop) agree
+* steps of at most 50 ps: the charge-injection figures (gain, re-hold) agree
 * with 20 ps and with reltol 1e-4 within 1%; 100 ps moves them by 10%
 tran 50p $&t_run 0 50p
 * (values are computed after the analysis that they read, FINDINGS F9)
 let tp = 2 * CACE\{t_phase\}
+* the end of the run is drawn for x10 = -vfs held in periods 11-12
+if CACE\{n_periods\} ne 12
+  echo adb tran: n_periods must be 12 (the end of the run holds x10); got CACE\{n_periods\}
+  quit 1
+end
 let n = CACE\{n_periods\}
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
@@ -188,9 +181,20 @@ let mx = mean(xr)
 let slope = mean((xr - mx) * (rd - mean(rd))) / mean((xr - mx) * (xr - mx))
 let gain_err = (slope - 1) * 1e6
 let gain_ratio = gain_err / (-1e6 / CACE\{a_min\})
-* x[0]: its first output (tap 1) and the change per re-hold (taps 1 to 5)
+* x[0]: its first output (tap 1); taps 2-4 come from the same connection
+* (hold_drift: the largest change from tap 1 among them); tap 5 is a
+* re-hold after the float of period 5's phase A (rehold: tap 5 - tap 1)
 let tap1 = (rd[0] / xr[0] - 1) * 1e6
-let droop = (rd[4] / xr[4] - rd[0] / xr[0]) / 4 * 1e6
+let hold_drift = 0
+let m = 1
+while m < 4
+  let dr = abs(rd[m] / xr[m] - rd[0] / xr[0]) * 1e6
+  if dr > hold_drift
+    let hold_drift = dr
+  end
+  let m = m + 1
+end
+let rehold = (rd[4] / xr[4] - rd[0] / xr[0]) * 1e6
 * the last output (x10 = -vfs, from the reset level) held on: settled value,
 * settling to tol from the start of its phase B, error at its read point
 let t_b = (n - 1) * tp + CACE\{t_phase\}
@@ -209,7 +213,7 @@ end
 * supply current, mean up to the last read
 meas tran iavg avg i(vdd) from=0 to=$&t_rl
 let idd = -iavg
-echo $&wrong $&gain_err $&gain_ratio $&tap1 $&droop $&err_max $&t_settle $&e_window $&idd > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&wrong $&gain_err $&gain_ratio $&tap1 $&hold_drift $&rehold $&err_max $&t_settle $&e_window $&idd > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 wrdata CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.wave vod vid
 .endc
 "}
