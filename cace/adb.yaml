@@ -101,6 +101,8 @@ default_conditions:
   t_window:
     display: Settling window (from spec)
     unit: s
+  n_vcmfb:
+    display: The OTA's CMFB node as the netlist names it (from spec nodes, per source)
 
 parameters:
   tran:

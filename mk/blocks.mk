@@ -6,10 +6,7 @@
 #   magic/norgen/NAME.tcl               generator, when it is laid out (a layout
 #                                       cell of the same name in mk/layout.mk)
 # Adding a block is adding its files and its name here.
-BLOCKS := sample_branch ota
-# adb (issue 12): its files are in place and its layout is signed off (a cell
-# of mk/layout.mk); it joins this list when its gain row passes
-# (docs/adb_design.md, Benches)
+BLOCKS := sample_branch ota adb
 
 # blocks with a layout (their name is also a layout cell of mk/layout.mk,
 # read after this file: hence the recursive =)

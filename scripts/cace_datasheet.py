@@ -4,7 +4,7 @@
 usage: cace_datasheet.py SRC.yaml OUT.yaml --mode ci|full --spec SPEC.yaml
                          --corners REPORT.json --pvt-dir DIR
                          [--overcount MIM_STRIP.json --layout-netlist CELL.spice]
-                         [--cond PARAM.NAME=VALUE ...]
+                         [--cond PARAM.NAME=VALUE ...] [--source SRC]
 
 spec/ is the one source. From it this script fills
   - every result's limits (a number in the committed datasheet is an error);
@@ -15,6 +15,8 @@ spec/ is the one source. From it this script fills
     point used into --pvt-dir;
   - c_over_<net>: with --overcount, the units of the layout netlist whose top
     plate is <net> times the one-unit MiM strip overcount (0 without).
+  - each spec `nodes` entry: the name of a net inside the block for the
+    netlist --source (schematic, pex, rcx);
 --cond overrides one condition of one parameter (planted faults use it).
 """
 import argparse
@@ -85,6 +87,16 @@ def apply_operating(ds, spec):
     vh = yaml.safe_load(open(CORNERS_SPEC))["corners"]["vh"]
     set_typical(dc, spec.get("level", "vh"), vh[len(vh) // 2])
     set_typical(dc, "pvt", corners.pvt_name("tt", "nn", 27))
+
+
+def apply_nodes(ds, spec, source):
+    """spec `nodes`: a bench's name for a net inside the block, per netlist
+    source (the schematic keeps the block's hierarchy, x1.x1.vcmfb; the
+    extracted netlists are flat, x1.vcmfb)"""
+    for k, per in (spec.get("nodes") or {}).items():
+        if source not in per:
+            fail(f"spec nodes.{k} names no net for source {source}")
+        set_typical(ds["default_conditions"], k, per[source])
 
 
 def apply_corners(ds, spec, form, rep):
@@ -165,12 +177,14 @@ def main():
     ap.add_argument("--overcount")
     ap.add_argument("--layout-netlist")
     ap.add_argument("--cond", action="append", default=[])
+    ap.add_argument("--source", default="schematic")
     a = ap.parse_args()
     ds = yaml.safe_load(open(a.src))
     spec = yaml.safe_load(open(a.spec))
     rep = corners.load_report(a.corners)
     apply_limits(ds, spec)
     apply_operating(ds, spec)
+    apply_nodes(ds, spec, a.source)
     used = apply_corners(ds, spec, a.mode, rep)
     if a.overcount and not a.layout_netlist:
         fail("--overcount needs --layout-netlist")

@@ -46,7 +46,7 @@ cp -r "$ROOT/cace/templates/$NAME" "$WS/cace/templates/$NAME"
 # overcount (magic/mim_strip_cap.tcl). CACE_COND: extra --cond overrides.
 CORNERS=${CORNER_REPORT:-$BUILD/corners/report.json}
 [ -f "$CORNERS" ] || "$VENV/bin/python" "$ROOT/scripts/corners.py" report "$ROOT/spec/corners.yaml" "$CORNERS" || exit 1
-DSARGS=(--mode "$MODE" --spec "$ROOT/spec/$NAME.yaml" --corners "$CORNERS" --pvt-dir "$WS/cace/templates/$NAME/pvt")
+DSARGS=(--mode "$MODE" --source "$SRC" --spec "$ROOT/spec/$NAME.yaml" --corners "$CORNERS" --pvt-dir "$WS/cace/templates/$NAME/pvt")
 if [ "$SRC" != schematic ]; then
   OVER=$BUILD/mimstrip/$NAME/mim_strip.json
   [ -f "$OVER" ] || BUILD=$BUILD LAYOUT_DIR=$LAYOUT_DIR "$ROOT/scripts/mim_strip.sh" "$NAME" || exit 1

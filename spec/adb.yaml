@@ -19,6 +19,12 @@ rcx_params: [tran]
 pex_named: true
 # rcx: the supply nets' resistor meshes left out, their C kept (spec/ota.yaml)
 rcx_lumped: [vdd, vss]
+# nets inside the block that the benches name (the DC servo of the OTA's CMFB
+# node), per netlist source: the schematic keeps the OTA as instance x1 of
+# the block, the extracted netlists are flat (the layout labels the OTA's
+# internal nets with their own names)
+nodes:
+  n_vcmfb: {schematic: x1.x1.vcmfb, pex: x1.vcmfb, rcx: x1.vcmfb}
 # the benches sweep the supply (the clocks swing rail to rail with it)
 level: vdd
 

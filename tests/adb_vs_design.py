@@ -60,6 +60,17 @@ def verify(dev, des):
                 and dd["nets"][0] == dd["nets"][2] == term and dd["nets"][1] == d["nets"][1] + "b"
         res.append((ok, f"{n}: {d['W']}/{d['L']} = design {sw['w']}/{sw['l']}, dummies W/2 on "
                         f"{d['nets'][1]}b shorted on {d['nets'][0]} and {d['nets'][2]}"))
+    # each autozero switch's neutraliser: its device and dummies, never on
+    # (every gate on vss), from the other side's output to its virtual ground
+    other = {"outp": "outn", "outn": "outp"}
+    for az, nn in (("SAZP", "SNP"), ("SAZN", "SNN")):
+        a, d, da, db = dev.get(az), dev.get(nn), dev.get(nn + "DA"), dev.get(nn + "DB")
+        ok = None not in (a, d, da, db) and (d["W"], d["L"]) == (a["W"], a["L"]) \
+            and d["nets"] == [other[a["nets"][0]], "vss", a["nets"][2], "vss"]
+        for dd, term in ((da, d and d["nets"][0]), (db, d and d["nets"][2])):
+            ok = ok and dd["W"] == a["W"] / 2 and dd["L"] == a["L"] and dd["nets"] == [term, "vss", term, "vss"]
+        res.append((bool(ok), f"{nn}: the neutraliser of {az} ({a and a['nets'][0]} to {a and a['nets'][2]}), "
+                              f"{d and d['nets'][0]} to {d and d['nets'][2]}, gates on vss, same device and dummies"))
     return res
 
 
@@ -74,7 +85,8 @@ def main():
     # planted: each must be caught
     for what, edit in (("a hold capacitor at half its units", lambda d: d["CPa"].update(m=d["CPa"]["m"] // 2)),
                        ("a dummy at full width", lambda d: d["SVNbDA"].update(W=d["SVNb"]["W"])),
-                       ("a dummy on the main clock", lambda d: d["SIPaDB"]["nets"].__setitem__(1, "sa"))):
+                       ("a dummy on the main clock", lambda d: d["SIPaDB"]["nets"].__setitem__(1, "sa")),
+                       ("a neutraliser on its own side's output", lambda d: d["SNP"]["nets"].__setitem__(0, "outp"))):
         d2 = copy.deepcopy(dev)
         edit(d2)
         check(not all(ok for ok, _ in verify(d2, des)), f"planted: {what} caught")

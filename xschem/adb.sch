@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {adb: autozeroed mismatch-free delay block, two rotating hold branches around the ota} 0 -820 0 0 0.4 0.4 {}
-T {Per side and branch (P shown, book Fig. 4-3(c), Fig. 6-4): SI samples the held input onto the bottom plate L of C, SV ties the top plate R to the OTA's virtual ground x (break switch: open while the branch floats), SO closes L onto the output in the hold phase. SAZ resets the OTA (autozero) in every phase A; it opens before SI (bottom-plate sampling: az falls early, s falls late).} 0 -780 0 0 0.2 0.2 {}
+T {Per side and branch (P shown, book Fig. 4-3(c), Fig. 6-4): SI samples the held input onto the bottom plate L of C, SV ties the top plate R to the OTA's virtual ground x (break switch: open while the branch floats), SO closes L onto the output in the hold phase. SAZ resets the OTA (autozero) in the phases A in which it holds no branch; it opens before SI (bottom-plate sampling: az falls early, s falls late).} 0 -780 0 0 0.2 0.2 {}
 T {Hold capacitors 4 x 11 x 11 um MiM per branch and side (design capacitors.adb_hold); switches 3/0.5 nMOS with 1.5/0.5 half-size dummies on the complementary clock (design headroom.switch).} 0 -750 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -700 0 0 {name=p100 lab=inp}
 C {ipin.sym} -600 -660 0 0 {name=p101 lab=inn}
@@ -31,6 +31,7 @@ C {ipin.sym} -600 100 0 0 {name=p120 lab=hb}
 C {ipin.sym} -600 140 0 0 {name=p121 lab=hbb}
 C {ipin.sym} -600 180 0 0 {name=p122 lab=ph1}
 C {ipin.sym} -600 220 0 0 {name=p123 lab=ph2}
+C {iopin.sym} -600 260 0 0 {name=p124 lab=dvdd}
 C {ota.sym} 0 -300 0 0 {name=x1}
 C {lab_pin.sym} -180 -380 0 0 {name=l1 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -180 -340 0 0 {name=l2 sig_type=std_logic lab=xn}
@@ -950,3 +951,131 @@ C {lab_pin.sym} 2000 740 0 0 {name=l300 sig_type=std_logic lab=vss}
 N 2000 830 2000 860 {lab=vss}
 C {lab_pin.sym} 2000 860 0 0 {name=l301 sig_type=std_logic lab=vss}
 T {CD: the dummy MiM units ringing the two hold arrays in the layout (top and bottom plates on vss); the layout generator checks the count} 1900 700 0 0 0.2 0.2 {}
+T {dvdd: the digital supply of the clock bus's metal1 shield (layout only; no device here): a pin so that the benches drive it and LVS pairs it} 1900 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1040 0 0 {name=SNP
+W=3
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 620 1010 620 980 {lab=outn}
+C {lab_pin.sym} 620 980 0 0 {name=l401 sig_type=std_logic lab=outn}
+N 580 1040 540 1040 {lab=vss}
+C {lab_pin.sym} 540 1040 0 0 {name=l402 sig_type=std_logic lab=vss}
+N 620 1070 620 1100 {lab=xn}
+C {lab_pin.sym} 620 1100 0 0 {name=l403 sig_type=std_logic lab=xn}
+N 620 1040 660 1040 {lab=vss}
+C {lab_pin.sym} 660 1040 0 1 {name=l404 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 1040 0 0 {name=SNPDA
+W=1.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 780 1010 780 980 {lab=outn}
+C {lab_pin.sym} 780 980 0 0 {name=l405 sig_type=std_logic lab=outn}
+N 740 1040 700 1040 {lab=vss}
+C {lab_pin.sym} 700 1040 0 0 {name=l406 sig_type=std_logic lab=vss}
+N 780 1070 780 1100 {lab=outn}
+C {lab_pin.sym} 780 1100 0 0 {name=l407 sig_type=std_logic lab=outn}
+N 780 1040 820 1040 {lab=vss}
+C {lab_pin.sym} 820 1040 0 1 {name=l408 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 1040 0 0 {name=SNPDB
+W=1.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 940 1010 940 980 {lab=xn}
+C {lab_pin.sym} 940 980 0 0 {name=l409 sig_type=std_logic lab=xn}
+N 900 1040 860 1040 {lab=vss}
+C {lab_pin.sym} 860 1040 0 0 {name=l410 sig_type=std_logic lab=vss}
+N 940 1070 940 1100 {lab=xn}
+C {lab_pin.sym} 940 1100 0 0 {name=l411 sig_type=std_logic lab=xn}
+N 940 1040 980 1040 {lab=vss}
+C {lab_pin.sym} 980 1040 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1200 0 0 {name=SNN
+W=3
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 620 1170 620 1140 {lab=outp}
+C {lab_pin.sym} 620 1140 0 0 {name=l421 sig_type=std_logic lab=outp}
+N 580 1200 540 1200 {lab=vss}
+C {lab_pin.sym} 540 1200 0 0 {name=l422 sig_type=std_logic lab=vss}
+N 620 1230 620 1260 {lab=xp}
+C {lab_pin.sym} 620 1260 0 0 {name=l423 sig_type=std_logic lab=xp}
+N 620 1200 660 1200 {lab=vss}
+C {lab_pin.sym} 660 1200 0 1 {name=l424 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 1200 0 0 {name=SNNDA
+W=1.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 780 1170 780 1140 {lab=outp}
+C {lab_pin.sym} 780 1140 0 0 {name=l425 sig_type=std_logic lab=outp}
+N 740 1200 700 1200 {lab=vss}
+C {lab_pin.sym} 700 1200 0 0 {name=l426 sig_type=std_logic lab=vss}
+N 780 1230 780 1260 {lab=outp}
+C {lab_pin.sym} 780 1260 0 0 {name=l427 sig_type=std_logic lab=outp}
+N 780 1200 820 1200 {lab=vss}
+C {lab_pin.sym} 820 1200 0 1 {name=l428 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 920 1200 0 0 {name=SNNDB
+W=1.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 940 1170 940 1140 {lab=xp}
+C {lab_pin.sym} 940 1140 0 0 {name=l429 sig_type=std_logic lab=xp}
+N 900 1200 860 1200 {lab=vss}
+C {lab_pin.sym} 860 1200 0 0 {name=l430 sig_type=std_logic lab=vss}
+N 940 1230 940 1260 {lab=xp}
+C {lab_pin.sym} 940 1260 0 0 {name=l431 sig_type=std_logic lab=xp}
+N 940 1200 980 1200 {lab=vss}
+C {lab_pin.sym} 980 1200 0 1 {name=l432 sig_type=std_logic lab=vss}
+T {SNP/SNN: the autozero switches' neutralisers (gates on vss, never on): the same device and dummies as SAZP/SAZN between the other side's output and this side's virtual ground. The autozero switch shorts its output to its virtual ground while a branch samples, so the output-to-virtual-ground coupling of its device and wiring (~1.2 fF in the layout) stands across the hold capacitor only while it holds: a gain error -Cc/C; the neutraliser's equal coupling from the opposite output cancels it.} 1100 1040 0 0 0.2 0.2 {}

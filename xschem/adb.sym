@@ -85,3 +85,6 @@ B 5 177.5 177.5 182.5 182.5 {name=ph2 dir=in}
 T {ph2} 177 150 0 0 0.2 0.2 {}
 T {@symname} -60 0 0 0 0.25 0.25 {}
 T {@name} 180 -155 0 0 0.2 0.2 {}
+L 4 -40 -140 -40 -120 {}
+B 5 -42.5 -142.5 -37.5 -137.5 {name=dvdd dir=inout}
+T {dvdd} -45 -115 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 # adb: the autozeroed mismatch-free delay block of xschem/adb.sch (the OTA,
-# two rotating hold branches per side, 14 nMOS switches with half-size
+# two rotating hold branches per side, 14 nMOS switches and 2 neutralisers with half-size
 # dummies, the clock lines), laid out flat from norgen primitives and wires.
 #
 # Sizes are read from the schematic (parameter sch: the folder with adb.sch),
@@ -19,7 +19,7 @@
 #              own li rings abut (pitch = ring width - tap) and the outer
 #              ring's metal1 runs round the row; every terminal leaves on a
 #              via stack, so nothing crosses the ring on metal1. P half left
-#              (SIPa SOPa SVPa SAZP SVPb SOPb SIPb), N half its mirror image
+#              (SIPa SOPa SVPa SAZP SNP SVPb SOPb SIPb), N half its mirror image
 #   clock bus  clkbus on metal3 along the bottom edge under the switches and
 #              the channel, shield lines between; it ends short of the OTA,
 #              which stands on the bottom edge beside it (the bus under the
@@ -39,14 +39,22 @@ proc norgen::adb_defaults {} {
     return {sch {} grid {4 2}}
 }
 
-# the switches of one side: name -> {a b g}; the dummies' gate is g's complement
+# the switches of one side: name -> {a b g}; the dummies' gate is g's
+# complement, vss for the autozero switches' neutralisers SNP/SNN (never on:
+# the autozero switch's own output-to-virtual-ground coupling, mirrored from
+# the opposite output, xschem/adb.sch)
 proc norgen::adb_switches {} {
     return {
         SIPa {inp lpa sa}  SOPa {lpa outp ha} SVPa {rpa xn va} SAZP {outp xn az}
-        SVPb {rpb xn vb}   SOPb {lpb outp hb} SIPb {inp lpb sb}
+        SNP {outn xn vss}  SVPb {rpb xn vb}   SOPb {lpb outp hb} SIPb {inp lpb sb}
         SINa {inn lna sa}  SONa {lna outn ha} SVNa {rna xp va} SAZN {outn xp az}
-        SVNb {rnb xp vb}   SONb {lnb outn hb} SINb {inn lnb sb}
+        SNN {outp xp vss}  SVNb {rnb xp vb}   SONb {lnb outn hb} SINb {inn lnb sb}
     }
+}
+
+# the dummies' gate net of a switch whose gate is gc
+proc norgen::adb_gb {gc} {
+    return [expr {$gc eq "vss" ? "vss" : "${gc}b"}]
 }
 
 proc norgen::adb_check {params} {
@@ -138,7 +146,8 @@ proc norgen::adb_draw {params} {
     lassign [dict get $ota bbox] ox0 oy0 ox1 oy1
 
     # the clock bus: lines bottom to top
-    set clocks {ph1 ph2 az azb sa sab va vab ha hab sb sbb vb vbb hb hbb}
+    # (vss: the neutralisers' gates, tied to the OTA's vss column like ph1/ph2)
+    set clocks {vss ph1 ph2 az azb sa sab va vab ha hab sb sbb vb vbb hb hbb}
     set cb [dict create n [llength $clocks] layer m3 between 1 w [rule adb_clk_w] pitch [rule adb_clk_pitch] prefix ck shield dvdd]
     clkbus_check $cb
     set ex [rule clk_exit]
@@ -158,7 +167,13 @@ proc norgen::adb_draw {params} {
     set xvss [expr {$rx0 + $t / 2.0}]
     set adx [g [expr {$xvss + $hw + $gap - $ax0}]]
     set xarr1 [expr {$ax1 + $adx}]
-    set spines {lpa lna lpb lnb rpa rna rpb rnb outp outn xp xn}
+    # spine order: the outputs farthest from the virtual grounds (xp/xn next
+    # to the OTA, whose input columns they join on metal3). An output beside
+    # its own side's virtual ground is a capacitor shorted by the autozero
+    # switch while the branch samples and across the hold capacitor while it
+    # holds: a gain error of -Cc/C (outn beside xp, 4.9 fF, was -2500 ppm on
+    # the C-extracted block)
+    set spines {lpa lna outp outn lpb lnb rpa rna rpb rnb xp xn}
     set cp [rule ota_col_pitch]
     set xs0 [expr {max($xarr1, $rx1 + $gx) + [rule ota_chan] + $hw}]
     set sx [dict create]
@@ -174,7 +189,10 @@ proc norgen::adb_draw {params} {
     # y: switch ring (metal1 bottom at ybase), track band, array b, array a
     set sdy [g [expr {$ybase + $gx - $sy0}]]
     set ringtop [expr {$sdy + $sy1 + $gx}]
-    set tracks {inp inn lpa lna lpb lnb outp outn rpa rna rpb rnb xp xn}
+    # tracks bottom to top: the outputs lowest, so the autozero switch's
+    # output stub stops short and its virtual-ground stub does not run
+    # beside it up the band; the top plates beside the bottoms, not the outputs
+    set tracks {outp outn inp inn lpa lna lpb lnb rpa rna rpb rnb xp xn}
     set tp [rule adb_trk_pitch]
     set tw [rule adb_trk_w]
     set ty [dict create]
@@ -222,7 +240,8 @@ proc norgen::adb_draw {params} {
     }
 
     # switches: slot j, P half in N orientation, N half mirrored (FN)
-    set order {SIPa SOPa SVPa SAZP SVPb SOPb SIPb SINb SONb SVNb SAZN SVNa SONa SINa}
+    # each autozero switch beside its neutraliser, the N half the mirror image
+    set order {SIPa SOPa SVPa SAZP SNP SVPb SOPb SIPb SINb SONb SVNb SNN SAZN SVNa SONa SINa}
     set clk_y [dict create]
     set i 0
     foreach c $clocks { dict set clk_y $c [expr {$cbdy + $i * [rule adb_clk_pitch]}]; incr i }
@@ -233,7 +252,7 @@ proc norgen::adb_draw {params} {
         lassign [dict get $swl $name] a b gc
         set slot [expr {$rx0 + $j * $spitch}]
         if {$j < $nsw / 2} { set xf [list 1 0 [g [expr {$slot - $sx0}]] 0 1 $sdy] } else { set xf [list -1 0 [g [expr {$slot + $sx1}]] 0 1 $sdy] }
-        set r [quiet $xf {nswitch_draw [list w $sw l $sl a $a b $b g $gc gb ${gc}b vss vss prefix $name]}]
+        set r [quiet $xf {nswitch_draw [list w $sw l $sl a $a b $b g $gc gb [adb_gb $gc] vss vss prefix $name]}]
         lappend lines {*}[dict get $r lines]
         # terminals, local: centres of ta tb tg tgb (the dry run's, at the origin)
         foreach k {ta tb tg tgb} {
@@ -254,7 +273,7 @@ proc norgen::adb_draw {params} {
         lappend drops [concat [adb_pt $xf $xj $y] $gc]
         lassign $tc(tgb) x y
         via_stack $x $y 1 4
-        lappend drops [concat [adb_pt $xf $x $y] ${gc}b]
+        lappend drops [concat [adb_pt $xf $x $y] [adb_gb $gc]]
         pop_xform
         incr j
     }
@@ -262,10 +281,10 @@ proc norgen::adb_draw {params} {
     set rin [list [expr {$rx0 + $t}] [expr {$sdy + $sy0 + $t}] [expr {$rx1 - $t}] [expr {$sdy + $sy1 - $t}]]
     ring_paint $rin 1 1
 
-    # the OTA's ph1/ph2 columns reach their lines' end taps (metal4) at
+    # the OTA's vss, ph1 and ph2 columns reach their lines' end taps (metal4) at
     # the line's height, over the OTA's outer columns
     set pad [clkbus_pad m3]
-    foreach c {ph1 ph2} {
+    foreach c {vss ph1 ph2} {
         lassign [dict get $cols $c,L] x w y0 y1
         set yl [dict get $clk_y $c]
         if {$yl < $y0 + $pad/2.0 || $yl > $y1 - $pad/2.0} { error "norgen::adb: the OTA's $c column does not reach its clock line" }

@@ -29,8 +29,11 @@ proc norgen::nswitch_check {params} {
             error "$msg (dummy width is w/2, so w must be >= [expr {2*[rule mv_wmin]}] on a [expr {2*[rule grid]}] um step)"
         }
         foreach n {a b g gb vss} { check_net nswitch $n [set $n] }
-        if {[llength [lsort -unique [list $a $b $g $gb $vss]]] != 5} {
-            error "norgen::nswitch: nets a b g gb vss must be distinct, got '$a $b $g $gb $vss'"
+        # a switch: five distinct nets; a never-on device (a neutraliser's
+        # coupling copy) has both gates on the body: g = gb = vss
+        set off [expr {$g eq $vss && $gb eq $vss}]
+        if {[llength [lsort -unique [list $a $b $g $gb $vss]]] != ($off ? 3 : 5)} {
+            error "norgen::nswitch: nets a b g gb vss must be distinct (or g = gb = vss: never on), got '$a $b $g $gb $vss'"
         }
         if {![regexp {^[A-Za-z0-9_]+$} $prefix]} {
             error "norgen::nswitch: parameter prefix='$prefix' is not a valid instance name"
