@@ -78,6 +78,10 @@ default_conditions:
   wrong_tol:
     display: Distance from the right sample that counts as wrong (from spec)
     unit: V
+  lin_n:
+    display: Held samples of the linearity bench's sine (from spec)
+  lin_k:
+    display: Sine cycles in lin_n samples (from spec)
   vdd:
     display: Supply (from spec, per bench)
     unit: V
@@ -213,3 +217,44 @@ parameters:
         variables: [vos_az, vos_noaz]
         script: adb_offset_mc.py
         script_variables: [offset_3sigma_mV, offset_mean_mV, offset_sigma_mV, offset_noaz_3sigma_mV, suppression, leak_slope]
+
+  linearity:
+    display: Linearity of the held value, a held sine through one cell
+    description: >
+      A held differential sine x[j] = vfs sin(2 pi lin_k j / lin_n) (2 Vpp differential at vfs 1 V), one sample per input period, through the linearity rotation of spec/adb.yaml (branch a samples in phase A of even periods and holds in phase B of the next, branch b one period later; az in every phase A), so that every output is held as tap 1 of the real plan is. Each output read t_bp before its hold switches open, against the input its branch sampled. The sine passes each level twice: a level's output is the mean of its outputs (the two differ by a linear share of the neighbouring sample, taken by the other branch while this one floats: memory = the largest distance of an output from its level's mean); INL = largest distance of the level outputs from their least-squares line over the input; gain = the line's slope; THD = harmonics 2-5 over the fundamental from the DFT of the lin_n outputs (coherent, no window); HD2 and HD3 each. The held pairs go to a side file for the polynomial cross-check (tests/adb_checks.py).
+    spec:
+      thd_dB:
+        display: THD, harmonics 2-5
+        unit: dB
+        maximum:
+          value: any
+      hd2_dB:
+        display: Second harmonic over the fundamental
+        unit: dB
+        typical:
+          value: any
+      hd3_dB:
+        display: Third harmonic over the fundamental
+        unit: dB
+        typical:
+          value: any
+      inl_uV:
+        display: INL, largest distance from the best-fit line
+        unit: uV
+        maximum:
+          value: any
+      memory_uV:
+        display: Largest distance of an output from its level's mean (the neighbouring sample's share)
+        unit: uV
+        typical:
+          value: any
+      gain:
+        display: Slope of the best-fit line
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: linearity.sch
+        format: ascii
+        suffix: .data
+        variables: [thd_dB, hd2_dB, hd3_dB, inl_uV, memory_uV, gain]

@@ -32,6 +32,14 @@ operating:
   n_periods: 12     # input periods of the transient bench (the input sequence has this many samples)
   seq_seed: 12      # seed of the pseudo-random input sequence (Park-Miller LCG in the deck)
   wrong_tol: 0.01   # V, an output further than this from the sample the clock plan names counts as wrong
+  # linearity bench: a held sine x[j] = vfs sin(2 pi lin_k j / lin_n) in
+  # period j, one output per sample. lin_k and lin_n coprime: the samples
+  # take lin_n different phases, so the held levels are vfs sin(2 pi i /
+  # lin_n), i = 0..lin_n-1, both ends (+/- vfs) among them (lin_n a multiple
+  # of 4); harmonics 1-5 fall in bins 3, 6, 9, 12, 15, each its own, none at
+  # 0 or lin_n/2 (the coherent DFT needs no window)
+  lin_n: 32
+  lin_k: 3
 
 # Clock plan (design timing; book Fig. 4-3(c), Fig. 6-4). Input period
 # T = 2 t_phase: phase A, then phase B. A switch of either phase rises at the
@@ -63,6 +71,17 @@ operating:
 # operating point taken there) and, after the phase B of its last period
 # (x10's first hold), holds on for the rest of the run (3 t_window after
 # that phase began), so that the last output's settled value is known.
+# The linearity bench's rotation (its own plan, two periods, so that each
+# input period gives a held output; tests/bench_vs_spec.py plan_clocks,
+# rotation "linearity"): branch a samples in phase A of even periods and
+# holds in phase B of the next (odd) one, branch b the same one period
+# later; az, ph1 in every phase A. Each hold is then preceded, as tap 1 of
+# the real plan, by: sample (A), float (B, the other branch holds), float
+# through the OTA's reset (A), hold (B). The one difference, the other
+# branch sampling during that reset (as before the real plan's tap 5), puts
+# ~2e-4 of the next sample into the held output: linear, so the DFT sees a
+# phase and the INL (a level's mean over the sine's two passes) none.
+# The run ends 1 ns after the read of period lin_n (x[lin_n - 1]).
 timing:
   unit: ns
   t_phase: 125.0
@@ -96,6 +115,11 @@ benches:
     # hot (spec/ota.yaml's offset_mc plan); one sample-hold cycle a sample
     full: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 30}
     ci: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 8}
+  linearity:
+    device: pfet_g5v0d10v5
+    rc: hh            # high C: the slowest settling (an unsettled output bends at the ends first)
+    full: {devices: [all], temps: [-40, 27, 125], vdd: [3.0, 3.6]}
+    ci: {points: [[tt, 27], [slowest, 125], [fastest, -40]], vdd: [3.0, 3.6]}
 
 rows:
   - id: tran.wrong
@@ -148,3 +172,27 @@ rows:
     text: Offset suppression, the autozeroed 3-sigma offset over the one without autozero
     max: 0.05
     brief: "book mu/(1+mu)^2 = 2e-4 at A 5000; charge injection, not the OTA, sets what is left: 0.05 keeps the injection budget's 3 sigma (0.15 mV) under a twentieth of the OTA's 3 sigma"
+  - id: linearity.thd_dB
+    text: THD (harmonics 2-5 over the fundamental, DFT of the lin_n held outputs) of a held sine of vfs amplitude (2 Vpp differential) through one cell (the linearity bench's rotation, every output held as tap 1)
+    unit: dB
+    # One cell with margin inside the filter's -60 dB: a filter sample
+    # passes one ADB cell and then the accumulator, whose loop gain at the
+    # swing ends the hand analysis (section 8) puts at -70 dB. A cell at
+    # -70 dB adds at worst in phase: 20 log10(2 x 10^(-70/20)) = -64 dB, 4 dB
+    # inside -60 (-67 dB if uncorrelated).
+    max: -70
+    brief: "filter THD <= -60 dB at 2 Vpp differential (spec/filter.yaml thd); hand analysis section 8: -70 dB (loop gain at the swing ends)"
+  - id: linearity.inl_uV
+    text: INL, the largest distance of the level outputs (each level's mean over the sine's two passes) from their least-squares line over the input, lin_n samples
+    unit: uV
+    # Derived from the THD row. Over the sine's levels the least-squares
+    # line leaves a residual r whose harmonic content is the static
+    # distortion: the harmonics 2-5 (amplitudes H_h) are orthogonal parts of
+    # r, so sum H_h^2 / 2 <= mean(r^2) <= INL^2, and THD <= sqrt(2) INL /
+    # vfs whatever the bow's shape. THD <= -70 dB at vfs = 1 V then needs
+    # INL <= 10^(-70/20) / sqrt(2) V = 223.6 uV. (A pure cubic bow: the line
+    # takes 3/4 a3 vfs^2 x, the rest is a3 vfs^3 T3(x/vfs) / 4, so INL = H3
+    # and HD3 = INL / vfs, -73 dB at this limit: "HD3 ~ e/(vfs/2)" with vfs
+    # read as the 2 V peak to peak.)
+    max: 223.6
+    brief: "issue 12: linearity of the held value over the 2 Vpp differential range, INL in uV"
