@@ -15,7 +15,9 @@ CACE wrote under the newest $BUILD/cace/<block>/runs/<src>/RUN_*, and checks:
   timing      the clock edges the deck's PULSE sources make (evaluated from
               the deck's own .param lines) = spec timing; for the delay
               block's plan (spec timing t_bp) every clock pin's waveform, the
-              read times, the input sequence and the autozero-off run
+              read times, the input sequence and the autozero-off run; the
+              linearity bench against its own two-period rotation and the
+              spec's held sine
   samples     mismatch samples and held noise samples = the spec plan
 Prints each difference and a line per bench; exit 1 on any difference.
 """
@@ -168,11 +170,29 @@ def sources(text, ns):
         if m:
             out.setdefault(m.group(2).lower(), []).append(("dc", [ev(m.group(4), ns)], m.group(3).lower(), m.group(1).lower()))
             continue
+        m = re.match(r"^(B\w+)\s+(\S+)\s+(\S+)\s+V\s*=\s*(.+?)\s*$", line, re.I)
+        if m:
+            out.setdefault(m.group(2).lower(), []).append(("b", [m.group(4)], m.group(3).lower(), m.group(1).lower()))
+            continue
         m = re.match(r"^(E\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line, re.I)
         if m:
             out.setdefault(m.group(2).lower(), []).append(("e", [m.group(4).lower(), m.group(5).lower(), ev(m.group(6), ns)],
                                                           m.group(3).lower(), m.group(1).lower()))
     return out
+
+
+def deck_funcs(text, ns):
+    """the deck's .func definitions as numpy functions of one argument"""
+    fns = {}
+    for m in re.finditer(r"^\.func\s+(\w+)\((\w+)\)\s*\{(.*)\}\s*$", text, re.M | re.I):
+        name, arg, body = m.group(1), m.group(2), spice_expr(m.group(3))
+        fns[name] = (lambda body, arg: lambda v: eval(body, {"__builtins__": {}}, {**NP_FUNCS, **ns, **fns, arg: v}))(body, arg)
+    return fns
+
+
+# numpy versions of the functions a behavioural source may use (time arrays)
+NP_FUNCS = {"floor": np.floor, "abs": np.abs, "min": np.minimum, "max": np.maximum, "sin": np.sin,
+            "cos": np.cos, "sqrt": np.sqrt, "pi": math.pi}
 
 
 def pulse(t, v1, v2, td, tr, tf, pw, per):
@@ -182,32 +202,41 @@ def pulse(t, v1, v2, td, tr, tf, pw, per):
     return np.where(t < td, v1, v)
 
 
-def wave(node, t, src, gains, depth=0):
-    """the voltage the deck's sources put on `node` at times t (None: no source drives it)"""
+def wave(node, t, src, gains, depth=0, fns=None):
+    """the voltage the deck's sources put on `node` at times t (None: no source
+    drives it); a B source's expression of `time` is evaluated with the deck's
+    .param values and .func definitions (`fns`: {"ns": ..., "funcs": ...})"""
     if node == "0":
         return np.zeros_like(t)
     if node not in src or depth > 40:
         return None
     kind, vals, minus, name = src[node][0]
-    rest = wave(minus, t, src, gains, depth + 1)
+    rest = wave(minus, t, src, gains, depth + 1, fns)
     if rest is None:
         return None
+    if kind == "b":
+        if fns is None:
+            return None
+        v = eval(spice_expr(vals[0]), {"__builtins__": {}}, {**NP_FUNCS, **fns["ns"], **fns["funcs"], "time": t})
+        return v + rest
     if kind == "pulse":
         return pulse(t, *vals[:7]) + rest
     if kind == "pwl":
         return np.interp(t, vals[0::2], vals[1::2]) + rest
     if kind == "dc":
         return vals[0] + rest
-    a, b = (wave(n, t, src, gains, depth + 1) for n in vals[:2])
+    a, b = (wave(n, t, src, gains, depth + 1, fns) for n in vals[:2])
     if a is None or b is None:
         return None
     return gains.get(name, vals[2]) * (a - b) + rest
 
 
-def plan_clocks(tim, n_last, t_end, freeze):
+def plan_clocks(tim, n_last, t_end, freeze, rotation="taps"):
     """each clock pin's pulses [(rise start, fall start)] by the spec's plan:
     periods 0..n_last, period 0's phase-A pulses high from t = 0; freeze:
-    after the phase B of period n_last every clock keeps its value"""
+    after the phase B of period n_last every clock keeps its value.
+    rotation "taps": the block's plan (five taps a sample); "linearity": the
+    linearity bench's two-period rotation (spec/adb.yaml timing)"""
     T, tph, tn, te = 2 * tim["t_phase"], tim["t_phase"], tim["t_nonoverlap"], tim["t_edge"]
     lead = tim.get("t_break_lead", 0.0)
     plan = {}
@@ -223,6 +252,19 @@ def plan_clocks(tim, n_last, t_end, freeze):
         if freeze and (last >= n_last) and (phase == "B" or until is not None):
             fs = math.inf
         plan.setdefault(clk, []).append((rs, fs))
+    if rotation == "linearity":
+        # az in every phase A; a branch samples in phase A of every other
+        # period (a even, b odd) and holds in phase B of the next one
+        for k in range(n_last + 1):
+            smp, hld = ("a", "b") if k % 2 == 0 else ("b", "a")
+            add("az", "A", k, tim["t_bp"])
+            add("ph1", "A", k)
+            add("ph2", "B", k)
+            add("s" + smp, "A", k)
+            add("v" + smp, "A", k, lead)
+            add("h" + hld, "B", k)
+            add("v" + hld, "B", k, lead)
+        return plan
     # az in phase A of the periods in which the OTA holds no branch (n = 0, 1
     # mod 5); a branch holds from phase B of the period after its sampling to
     # the end of phase B three periods later without a break (taps 1-4), and
@@ -261,6 +303,18 @@ def plan_wave(t, pulses, vdd, te):
 CLOCKS = ("az", "sa", "va", "ha", "sb", "vb", "hb")
 
 
+def lin_sequence(op):
+    """the linearity bench's samples x[j] = vfs sin(2 pi lin_k j / lin_n),
+    j = 0..lin_n (the last one held in the period of the last read), and the
+    spec's own conditions on lin_n, lin_k: coprime (every phase once), lin_n
+    a multiple of 4 (both ends sampled), harmonics 1-5 each in a bin of its
+    own, none at 0 or lin_n / 2"""
+    n, k = int(op["lin_n"]), int(op["lin_k"])
+    bins = [min(h * k % n, n - h * k % n) for h in range(1, 6)]
+    ok = math.gcd(n, k) == 1 and n % 4 == 0 and len(set(bins)) == 5 and all(0 < b < n / 2 for b in bins)
+    return [op["vfs"] * math.sin(2 * math.pi * k * j / n) for j in range(n + 1)], ok, bins
+
+
 def compare_clocks(t, src, plan, vdd, te, tag, gains=None, zero=()):
     """every clock pin and its complement against the plan (`zero`: pins the
     run holds low instead)"""
@@ -289,7 +343,8 @@ def control_lets(text):
 def adb_clocks(text, tim, op, tag, pname):
     """the delay block's clock plan (spec/adb.yaml timing): every clock pin,
     the run's length, the read times; the transient's input sequence and the
-    offset bench's autozero-off run"""
+    offset bench's autozero-off run; the linearity bench's own rotation and
+    held sine"""
     ns = eval_params(text)
     T, tph, tn, te = 2 * tim["t_phase"], tim["t_phase"], tim["t_nonoverlap"], tim["t_edge"]
     check(close(tim["t_window"], tph - tn - tim["t_bp"] - 2 * te),
@@ -304,7 +359,40 @@ def adb_clocks(text, tim, op, tag, pname):
     def read(m):
         return m * T + 2 * tph - tn - te - tim["t_bp"]
     n = int(op["n_periods"])
-    if pname == "tran":
+    if pname == "linearity":
+        n = int(op["lin_n"])
+        t_end = ev(first.get("t_run", "0"), {})
+        want_end = read(n) + 1e-9
+        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns after the read of period lin_n = {want_end:.6g} s")
+        # the output of period m is x[m-1], sampled in phase A of period m-1
+        loop = {"tp": T}
+        ok_rd = ok_x = True
+        for m in range(1, n + 1):
+            loop["m"] = m
+            ok_rd &= close(ev(first.get("t_rd", "0"), loop), read(m))
+            tx = ev(first.get("t_x", "0"), loop)
+            ok_x &= (m - 1) * T < tx < (m - 1) * T + tph - tn - te
+        check(ok_rd, f"{tag}: the outputs of periods 1..{n} are read t_bp before the hold switches open")
+        check(ok_x, f"{tag}: each output is held against the input of the period before, in its phase A")
+        # the input: x[j] held in period j, the step t_nonoverlap before it
+        xs, ok_seq, bins = lin_sequence(op)
+        check(ok_seq, f"{tag}: spec lin_n {n}, lin_k {op['lin_k']}: coprime, lin_n a multiple of 4, harmonics 1-5 in bins {bins}, each its own, none at 0 or lin_n/2")
+        steps = [(j * T - tn, j * T - tn + te) for j in range(1, n + 1)]
+        tt = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ab in steps for p in ab])
+        xt = np.interp(tt, [0.0] + [p for a, b in steps for p in (a, b)],
+                       [xs[0]] + [x for j in range(1, n + 1) for x in (xs[j - 1], xs[j])])
+        fns = {"ns": ns, "funcs": deck_funcs(text, ns)}
+        try:
+            vin = [wave(p, tt, src, {}, fns=fns) for p in ("inp", "inn")]
+        except Exception as e:  # noqa: an expression the evaluator cannot read is a difference
+            vin = [None, None]
+            print(f"note  {tag}: input expression: {e}")
+        check(vin[0] is not None and vin[1] is not None and np.allclose(vin[0] - op["vcm"], xt / 2, atol=1e-9)
+              and np.allclose(vin[1] - op["vcm"], -xt / 2, atol=1e-9),
+              f"{tag}: inp/inn = vcm +/- x[j]/2 in period j, x[j] = vfs sin(2 pi lin_k j / lin_n), the step t_nonoverlap before the period")
+        plan = plan_clocks(tim, int(t_end // T) + 1, t_end, freeze=False, rotation="linearity")
+        runs = [({}, ())]
+    elif pname == "tran":
         t_end = ev(first.get("t_run", "0"), {})
         want_end = (n - 1) * T + tph + 3 * tim["t_window"]
         check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: last phase B + 3 t_window = {want_end:.6g} s")
