@@ -17,19 +17,32 @@ outside:
             (~1.3-1.5)                                             [0.8, 2.0]
   current   mean supply current vs the ota's op.idd at the same corner:
             the switches draw nothing from vdd                   [0.97, 1.03]
+  thd, hd3  THD and HD3 (dB; the DFT of the held outputs in the deck) vs a
+            quintic least-squares fit y = sum a_i x^i of the same held pairs
+            (the deck's side file), its harmonics in closed form for
+            x = vfs sin: F = a1 A + 3/4 a3 A^3 + 5/8 a5 A^5, H2 = a2 A^2/2 +
+            a4 A^4/2, H3 = a3 A^3/4 + 5/16 a5 A^5, H4 = a4 A^4/8, H5 =
+            a5 A^5/16 (A = vfs): harmonic amplitude within +/-3 dB [0.71, 1.41]
+  inl       INL vs the largest distance of the fitted polynomial from its
+            own least-squares line over the held levels              [0.6, 1.6]
 and reports (gating nothing) the offset suppression against the book's
-mu/(1+mu)^2 and the slope of the autozeroed offset over the other. "worst is
-the worst": each row's reported worst must equal the min (or max) of its
-values. Then every check is run again on planted figures (x2, x0.5, sign)
-and must fail each time; the gain check's plants start from a copy whose
-gain errors are the estimate itself (which must pass), so that they prove
-the window whatever the real figure is. Exit 1 on any miss.
+mu/(1+mu)^2 and the slope of the autozeroed offset over the other, and the
+linearity bench's cubic-only HD3 (a3 A^2 / (4 a1)). "worst is the worst":
+each row's reported worst must equal the min (or max) of its values. Then
+every check is run again on planted figures (x2, x0.5, sign; for a figure in
+dB: +6.02 dB, -6.02 dB and the sign) and must fail each time; the gain and
+thd checks' plants start from a copy whose figures are the estimate itself
+(which must pass), so that they prove the window whatever the real figure
+is; a row's worst planted as the other end of its values must be caught.
+Exit 1 on any miss.
 """
+import glob
 import json
 import math
 import os
 import sys
 
+import numpy as np
 import yaml
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -53,7 +66,45 @@ def by_corner(res, rid):
     return {}
 
 
-def checks(res, ota, design, spec):
+def held_pairs(build, src):
+    """{(dev, temp, vdd): (x, y)} of the linearity bench's side files (held
+    input and output per sample, columns 2 and 4) in the newest CACE run"""
+    runs = sorted(glob.glob(os.path.join(build, "cace", "adb", "runs", src, "RUN_*")))
+    out = {}
+    for cf in glob.glob(os.path.join(runs[-1], "parameters", "linearity", "run_*", "conditions.yaml")) if runs else []:
+        c = yaml.safe_load(open(cf))
+        held = glob.glob(os.path.join(os.path.dirname(cf), "*.held"))
+        if held:
+            d = np.loadtxt(held[0], ndmin=2)
+            out[key(c["pvt"], c["vdd"])] = (d[:, 1], d[:, 3])
+    return out
+
+
+def poly_estimate(x, y, vfs):
+    """(THD dB, HD3 dB, INL V, cubic-only HD3 dB) from least-squares
+    polynomials of y over x, in closed form (no DFT)"""
+    a = np.polynomial.polynomial.polyfit(x, y, 5)
+    A = vfs
+    f = a[1] * A + 0.75 * a[3] * A ** 3 + 0.625 * a[5] * A ** 5
+    h = [a[2] * A ** 2 / 2 + a[4] * A ** 4 / 2, a[3] * A ** 3 / 4 + 5 * a[5] * A ** 5 / 16,
+         a[4] * A ** 4 / 8, a[5] * A ** 5 / 16]
+    thd = 10 * math.log10(sum(v * v for v in h) / f ** 2)
+    hd3 = 20 * math.log10(abs(h[1] / f))
+    # INL of the polynomial itself: its distance from its least-squares line
+    # at the held levels (the sine's weighting, as the deck's)
+    p = np.polynomial.polynomial.polyval(x, a)
+    line = np.polyfit(x, p, 1)
+    inl = float(np.max(np.abs(p - np.polyval(line, x))))
+    a3 = np.polynomial.polynomial.polyfit(x, y, 3)
+    return thd, hd3, inl, 20 * math.log10(abs(a3[3] * A ** 2 / (4 * a3[1])))
+
+
+def lin_estimates(held, vfs):
+    """{(dev, temp, vdd): poly_estimate} of every corner with held pairs"""
+    return {k: poly_estimate(x, y, vfs) for k, (x, y) in held.items()}
+
+
+def checks(res, ota, design, spec, lin=None):
     """list of (ok, text) for every check on the figures in `res`"""
     out = []
     byid = {f"{e['param']}.{e['result']}": e for e in res}
@@ -84,6 +135,25 @@ def checks(res, ota, design, spec):
                 out.append((False, f"{name}: no {oref} of the ota at {c['pvt']} {c['vdd']} V"))
                 continue
             out.append(within(name, v, est[k], lo, hi, f"{c['pvt']} @ {c['vdd']} V ({ref})"))
+    # the linearity bench's DFT against the polynomial fit, harmonic
+    # amplitudes compared (10^(dB/20)); the INL against the polynomial's own
+    lin = lin or {}
+    for name, rid, i, lo, hi in (("thd", "linearity.thd_dB", 0, 0.71, 1.41),
+                                 ("hd3", "linearity.hd3_dB", 1, 0.71, 1.41),
+                                 ("inl", "linearity.inl_uV", 2, 0.6, 1.6)):
+        e = byid.get(rid)
+        if not e or not e["values"]:
+            out.append((False, f"{name}: no {rid} reported"))
+            continue
+        for c, v in zip(e["conditions"], e["values"]):
+            k = key(c["pvt"], c["vdd"])
+            if k not in lin:
+                out.append((False, f"{name}: no held pairs of the linearity bench at {c['pvt']} {c['vdd']} V"))
+            elif name == "inl":
+                out.append(within(name, v, lin[k][2] * 1e6, lo, hi, f"{c['pvt']} @ {c['vdd']} V (quintic fit's INL, uV)"))
+            else:
+                out.append(within(name, 10 ** (v / 20), 10 ** (lin[k][i] / 20), lo, hi,
+                                  f"{c['pvt']} @ {c['vdd']} V (amplitude of {v:.2f} dB vs the quintic fit's {lin[k][i]:.2f} dB)"))
     # worst is the worst
     for r in spec["rows"]:
         e = byid.get(r["id"])
@@ -93,6 +163,16 @@ def checks(res, ota, design, spec):
         out.append((math.isclose(e["worst"], want, rel_tol=1e-9),
                     f"worst of {r['id']}: reported {e['worst']}, {'min' if 'min' in r else 'max'} of the values {want}"))
     return out
+
+
+def report_lin(res, lin):
+    """the cubic-only HD3 beside the DFT's (printed, gating nothing)"""
+    e = next((e for e in res if e["param"] == "linearity" and e["result"] == "hd3_dB"), None)
+    for c, v in zip(e["conditions"], e["values"]) if e else []:
+        k = key(c["pvt"], c["vdd"])
+        if k in lin and v is not None:
+            print(f"info  hd3 {c['pvt']} @ {c['vdd']} V: DFT {v:.2f} dB, quintic {lin[k][1]:.2f} dB, "
+                  f"cubic alone a3 A^2/(4 a1) {lin[k][3]:.2f} dB")
 
 
 def report(res, ota):
@@ -118,13 +198,21 @@ def report(res, ota):
 
 def planted(res, rid, how, base=None):
     """a copy of the results with figure `rid` planted: x2, x0.5 or sign
-    (negated), applied to `base` values when given"""
+    (negated), applied to `base` values when given; a figure in dB is an
+    amplitude: x2 adds 20 log10(2) dB. "worst_other": the row's worst made
+    the other end of its values (min for max)"""
     new = json.loads(json.dumps(res))
     for e in new:
         if f"{e['param']}.{e['result']}" == rid:
             v = base if base is not None else e["values"]
+            if how == "worst_other":
+                e["worst"] = min(v) if e["worst"] == max(v) else max(v)
+                continue
             f = {"x2": 2.0, "x0.5": 0.5, "sign": -1.0, "as_is": 1.0}[how]
-            e["values"] = [x * f for x in v]
+            if e.get("unit") == "dB" and how in ("x2", "x0.5"):
+                e["values"] = [x + 20 * math.log10(f) for x in v]
+            else:
+                e["values"] = [x * f for x in v]
     return new
 
 
@@ -136,28 +224,55 @@ def main():
     res = json.load(open(os.path.join(build, "results", f"adb.{src}.json")))
     ota_f = os.path.join(build, "results", "ota.schematic.json")
     ota = json.load(open(ota_f)) if os.path.isfile(ota_f) else []
-    for ok, what in checks(res, ota, design, spec):
+    lin = lin_estimates(held_pairs(build, src), spec["operating"]["vfs"])
+    for ok, what in checks(res, ota, design, spec, lin):
         check(ok, what)
     report(res, ota)
+    report_lin(res, lin)
     real = len(bad)
 
     def fails(r, name):
-        return any(not ok for ok, what in checks(r, ota, design, spec) if what.startswith(name))
+        return any(not ok for ok, what in checks(r, ota, design, spec, lin) if what.startswith(name))
     # the gain check's window, from figures equal to the estimate
-    g = next(e for e in res if e["param"] == "tran" and e["result"] == "gain_err_ppm")
-    a0 = by_corner(ota, "openloop.a0_dB")
-    est = []
-    for c in g["conditions"]:
-        k = key(c["pvt"], c["vdd"])
-        est.append(-1e6 / (10 ** (a0[k] / 20) if k in a0 else design["ota_gain"]["a_min"]))
-    check(not fails(planted(res, "tran.gain_err_ppm", "as_is", est), "gain"),
-          "planted: gain errors equal to -1/A pass the gain check")
-    for how in ("x2", "x0.5", "sign"):
-        check(fails(planted(res, "tran.gain_err_ppm", how, est), "gain"),
-              f"planted: a gain error of {how} times -1/A is caught by the gain check")
+    g = next((e for e in res if e["param"] == "tran" and e["result"] == "gain_err_ppm"), None)
+    if g is None:
+        check(False, "planted: no tran.gain_err_ppm to plant on")
+    else:
+        a0 = by_corner(ota, "openloop.a0_dB")
+        est = []
+        for c in g["conditions"]:
+            k = key(c["pvt"], c["vdd"])
+            est.append(-1e6 / (10 ** (a0[k] / 20) if k in a0 else design["ota_gain"]["a_min"]))
+        check(not fails(planted(res, "tran.gain_err_ppm", "as_is", est), "gain"),
+              "planted: gain errors equal to -1/A pass the gain check")
+        for how in ("x2", "x0.5", "sign"):
+            check(fails(planted(res, "tran.gain_err_ppm", how, est), "gain"),
+                  f"planted: a gain error of {how} times -1/A is caught by the gain check")
     for rid, name in (("offset_mc.offset_noaz_3sigma_mV", "noaz"), ("tran.idd_uA", "current")):
         for how in ("x2", "x0.5"):
             check(fails(planted(res, rid, how), name), f"planted: {rid} {how} is caught by the {name} check")
+    # the linearity checks' windows, from figures equal to the polynomial
+    # estimate (dB figures: +/-6.02 dB of harmonic amplitude, and the sign)
+    for rid, name, i, sc, hows in (("linearity.thd_dB", "thd", 0, 1, ("x2", "x0.5", "sign")),
+                                   ("linearity.hd3_dB", "hd3", 1, 1, ("x2", "x0.5", "sign")),
+                                   ("linearity.inl_uV", "inl", 2, 1e6, ("x2", "x0.5", "sign"))):
+        e = next((e for e in res if f"{e['param']}.{e['result']}" == rid), None)
+        ks = [key(c["pvt"], c["vdd"]) for c in e["conditions"]] if e else []
+        if not ks or any(k not in lin for k in ks):
+            check(False, f"planted: no {rid} with held pairs to plant on")
+            continue
+        est = [lin[k][i] * sc for k in ks]
+        check(not fails(planted(res, rid, "as_is", est), name), f"planted: {rid} equal to the polynomial estimate passes the {name} check")
+        for how in hows:
+            check(fails(planted(res, rid, how, est), name), f"planted: {rid} {how} of the polynomial estimate is caught by the {name} check")
+    # worst is the worst: the other end of a row's values planted as its worst
+    for rid in ("linearity.thd_dB", "linearity.inl_uV"):
+        e = next((e for e in res if f"{e['param']}.{e['result']}" == rid), None)
+        if not e or len(set(e["values"])) < 2:
+            check(False, f"planted: {rid} has no two different values to plant a wrong worst on")
+            continue
+        check(fails(planted(res, rid, "worst_other"), f"worst of {rid}"),
+              f"planted: {rid}'s worst reported as the other end of its values is caught")
     print(f"adb checks: {real} figures off their estimate, {len(bad) - real} planted cases not caught")
     return 1 if bad else 0
 
