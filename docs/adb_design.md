@@ -118,9 +118,9 @@ simulation round, and equal lengths (rn taken round the array's top) cost
 
 ## Benches (schematic, CI form; not yet in the block list)
 
-`spec/adb.yaml`, `cace/adb.yaml`, `cace/templates/adb/{tran,offset_mc}.sch`
-(`make cace-adb-schematic MODE=ci`, 95 s; `tests/adb_checks.py` cross-checks
-current, offset and gain). The block is not in `mk/blocks.mk` yet: its gain
+`spec/adb.yaml`, `cace/adb.yaml`, `cace/templates/adb/{tran,offset_mc,linearity}.sch`
+(`make cace-adb-schematic MODE=ci`; `tests/adb_checks.py` cross-checks
+current, offset, gain, THD and INL). The block is not in `mk/blocks.mk` yet: its gain
 row does not pass, and CI runs every listed block's rows.
 
 | row | worst (CI corners) | limit | |
@@ -157,3 +157,52 @@ Next: the image attenuation re-estimated with tap-dependent gains (the binding
 40 dB row has 10 dB of margin in the hand analysis), then either a limit with
 that reason or a hold that does not re-share (e.g. no reset of the virtual
 ground between re-holds of one branch).
+
+### Linearity (`linearity.sch`)
+
+The block samples one input period in five, so a sine through the real plan
+would cost five periods a point. One held sample's transfer is memoryless (a
+branch samples afresh; the OTA and the outputs reset in every phase A), so
+the bench clocks the same circuit with a two-period rotation (spec/adb.yaml
+timing; `tests/bench_vs_spec.py` holds every clock pin to it): branch a
+samples in phase A of even periods and holds in phase B of the next, branch
+b one period later, az in every phase A. Each output is held as tap 1 of the
+real plan is (sample, float, float through the reset, hold), one per input
+period. Input: x[j] = vfs sin(2 pi 3 j / 32), 2 Vpp differential (spec
+`operating` lin_n, lin_k: coprime, so the 32 samples take 32 phases, 17
+levels with +/- vfs among them; harmonics 2-5 in bins 6, 9, 12, 15). THD from
+the DFT of the 32 outputs (coherent, no window); INL from the least-squares
+line of the level outputs. 8.25 us of transient at 100 ps steps: ~26 s of
+CPU a corner (50 ps: ~55 s, the same THD to 0.01 dB at the worst corner).
+
+| row | worst (CI corners) | limit | |
+|---|---|---|---|
+| linearity.thd_dB | -83.9 dB (ss 125 C, 3.0 V); tt 27 C -94.9 dB | -70 | pass |
+| linearity.inl_uV | 87.8 uV (ss 125 C, 3.0 V); tt 27 C 25.6 uV | 223.6 | pass |
+| hd3 / hd2 | -84.4 dB / below -116 dB | (reported) | |
+| memory (an output's distance from its level's mean) | 118 uV | (reported) | |
+
+- Limits: one cell at -70 dB (the hand analysis' figure for the
+  accumulator, section 8) adds at worst in phase to -64 dB, inside the
+  filter's -60 dB. INL <= vfs 10^(-70/20) / sqrt(2) = 223.6 uV guarantees
+  that THD whatever the bow's shape (the harmonics are orthogonal parts of
+  the residual: their power is at most INL^2); a pure cubic bow gives
+  HD3 = INL / vfs exactly (the line leaves a3 vfs^3 T3(x/vfs) / 4).
+- The distortion is odd (HD2 below -116 dB, the differential paths cancel
+  it): HD3, then HD5, worst hot and slow (ss 125 C: HD3 60 uV, HD5 20 uV),
+  where the OTA's gain at the swing ends is lowest; 10-15 uV at tt 27 C.
+- Memory: each output carries +2.1e-4 of the next sample, which the other
+  branch samples in the phase A this one floats through (the sequence's start,
+  where there is no previous sample, tells next from previous; an input
+  returned to zero during the holds changes nothing, so it does not come
+  through the input pins). Linear, so a phase in the DFT and not
+  distortion; the INL takes each level's mean over the sine's two passes,
+  which cancels it. In the real plan only tap 5 has this sequence (the other
+  branch samples in the phase A before it): a 2e-4 coefficient error of the
+  tap-5 path.
+- Cross-check (`tests/adb_checks.py`): a quintic least-squares fit of the
+  same held pairs (the deck's side file), harmonics in closed form, agrees
+  with the DFT within 0.2 dB at ss 125 C and tt 27 C and within 1.2 dB at
+  ff -40 C (-95 .. -103 dB, near the numerical floor, where the DFT's bins
+  also hold noise the fit does not); the window is +/-3 dB, and +/-6 dB of
+  harmonic amplitude, a sign error and a wrong worst are caught.
