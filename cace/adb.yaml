@@ -112,7 +112,7 @@ parameters:
   tran:
     display: Delay, gain, settling and current over a pseudo-random sequence
     description: >
-      n_periods input periods of a pseudo-random held differential input (Park-Miller LCG from seq_seed; the samples this ADB takes at the ends of the range, x[0] = +vfs and x[10] = -vfs), the clock plan of spec/adb.yaml, the next stage's MiM on each output. Every phase-B output of periods 1..n_periods-1, read t_bp before the hold switches open, against the input of the period the plan says it samples (5 floor((m-1)/5)): wrong = how many are further than wrong_tol; gain = regression slope, gain error in ppm and over -1/A_min; tap 1 error of x[0], the largest change over taps 2-4 (held on one connection) and tap 5 (re-held after the float of period 5's phase A) against tap 1. The last phase B is held on: settling of x[10] to tol of its settled value from the start of that phase, and its error at the read point. Mean vdd current up to the last read.
+      n_periods input periods of a pseudo-random held differential input (Park-Miller LCG from seq_seed; the samples this ADB takes at the ends of the range, x[0] = +vfs and x[10] = -vfs), the clock plan of spec/adb.yaml, the next stage's MiM on each output. Every phase-B output of periods 1..n_periods-1, read t_bp before the hold switches open, against the input of the period the plan says it samples (5 floor((m-1)/5)): wrong = how many are further than wrong_tol; gain = regression slope, gain error in ppm and over -1/A_min; tap 1 error of x[0], the largest change over taps 2-4 (held on one connection) and tap 5 (re-held after the float of period 5's phase A) against tap 1. x[10] (= -vfs) is held from period 11 to 14 on one connection: its settling to tol of its tap 4 (the settled value) from the start of period 11's phase B, and its error at that phase's read point. Mean vdd current up to the last read.
     spec:
       wrong:
         display: Outputs not the right sample

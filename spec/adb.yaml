@@ -74,9 +74,9 @@ operating:
 # would open (t_edge + t_window after the phase starts): the sample of the
 # branch holding then. In phase A of n = 0, 1 (mod 5) the OTA is in reset.
 # The transient bench starts in phase A of period 0 (clocks high, the
-# operating point taken there) and, after the phase B of its last period
-# (x10's first hold), holds on for the rest of the run (3 t_window after
-# that phase began), so that the last output's settled value is known.
+# operating point taken there) and runs the plan to the read of period
+# n_periods + 2 = 14: x10 (= -vfs, the settling sample) is held from period
+# 11 to 14 on one connection, and its tap 4 is its settled value.
 # The linearity bench's rotation (its own plan, two periods, so that each
 # input period gives a held output; tests/bench_vs_spec.py plan_clocks,
 # rotation "linearity"): branch a samples in phase A of even periods and
@@ -150,12 +150,12 @@ rows:
     max: 985.2
     brief: "1/A_min = +/-492.6 ppm (book Table 4-1 (c) -mu; design A_min 2030)"
   - id: tran.t_settle_ns
-    text: Settling of a full-scale sample (x = -vfs, from the reset level) to within tol of the settled value, from the start of phase B
+    text: Settling of a full-scale sample (x = -vfs, tap 1 from the reset level) to within tol of its settled value (its tap 4, read three periods later on the same connection), from the start of phase B
     unit: ns
     max: 120.5
     brief: "0.1% within the 120.5 ns phase window (design settling_window)"
   - id: tran.e_window_mV
-    text: Error of that output at the read point against its settled value (a long hold)
+    text: Error of that output at its read point against its settled value (its tap 4)
     unit: mV
     max: 1
     brief: "0.1% of 1 V at the end of the window"

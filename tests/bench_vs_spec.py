@@ -231,10 +231,9 @@ def wave(node, t, src, gains, depth=0, fns=None):
     return gains.get(name, vals[2]) * (a - b) + rest
 
 
-def plan_clocks(tim, n_last, t_end, freeze, rotation="taps"):
+def plan_clocks(tim, n_last, rotation="taps"):
     """each clock pin's pulses [(rise start, fall start)] by the spec's plan:
-    periods 0..n_last, period 0's phase-A pulses high from t = 0; freeze:
-    after the phase B of period n_last every clock keeps its value.
+    periods 0..n_last, period 0's phase-A pulses high from t = 0.
     rotation "taps": the block's plan (five taps a sample); "linearity": the
     linearity bench's two-period rotation (spec/adb.yaml timing)"""
     T, tph, tn, te = 2 * tim["t_phase"], tim["t_phase"], tim["t_nonoverlap"], tim["t_edge"]
@@ -249,8 +248,6 @@ def plan_clocks(tim, n_last, t_end, freeze, rotation="taps"):
         fs = (last * T + tph if (phase == "B" or until is not None) else rs) + tph - tn - te - early
         if phase == "A" and k == 0:
             rs = -math.inf
-        if freeze and (last >= n_last) and (phase == "B" or until is not None):
-            fs = math.inf
         plan.setdefault(clk, []).append((rs, fs))
     if rotation == "linearity":
         # az in every phase A; a branch samples in phase A of every other
@@ -295,7 +292,7 @@ def plan_wave(t, pulses, vdd, te):
     out = np.zeros_like(t)
     for rs, fs in pulses:
         up = np.ones_like(t) if rs == -math.inf else np.clip((t - rs) / te, 0, 1)
-        down = np.zeros_like(t) if fs == math.inf else np.clip((t - fs) / te, 0, 1)
+        down = np.clip((t - fs) / te, 0, 1)
         out += vdd * (up - down)
     return out
 
@@ -390,12 +387,12 @@ def adb_clocks(text, tim, op, tag, pname):
         check(vin[0] is not None and vin[1] is not None and np.allclose(vin[0] - op["vcm"], xt / 2, atol=1e-9)
               and np.allclose(vin[1] - op["vcm"], -xt / 2, atol=1e-9),
               f"{tag}: inp/inn = vcm +/- x[j]/2 in period j, x[j] = vfs sin(2 pi lin_k j / lin_n), the step t_nonoverlap before the period")
-        plan = plan_clocks(tim, int(t_end // T) + 1, t_end, freeze=False, rotation="linearity")
+        plan = plan_clocks(tim, int(t_end // T) + 1, rotation="linearity")
         runs = [({}, ())]
     elif pname == "tran":
         t_end = ev(first.get("t_run", "0"), {})
-        want_end = (n - 1) * T + tph + 3 * tim["t_window"]
-        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: last phase B + 3 t_window = {want_end:.6g} s")
+        want_end = read(n + 2) + 1e-9
+        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns past the read of period n_periods + 2 = {want_end:.6g} s")
         # every read and the input period it is held against
         loop = {"tp": T}
         ok_rd = ok_x = True
@@ -425,13 +422,13 @@ def adb_clocks(text, tim, op, tag, pname):
             check(vin[0] is not None and vin[1] is not None and np.allclose(vin[0] - op["vcm"], xt / 2, atol=1e-9)
                   and np.allclose(vin[1] - op["vcm"], -xt / 2, atol=1e-9),
                   f"{tag}: inp/inn = vcm +/- x[k]/2 in period k, the step t_nonoverlap before the period")
-        plan = plan_clocks(tim, n - 1, t_end, freeze=True)
+        plan = plan_clocks(tim, n + 3)
         runs = [({}, ())]
     else:
         t_end = ev(first.get("t_run", "0"), {"t_rd": ev(first.get("t_rd", "0"), {})})
         check(close(ev(first.get("t_rd", "0"), {}), read(1)), f"{tag}: the output of period 1 (branch a's first hold) is read t_bp before its hold switches open")
         check(close(t_end, read(1) + 1e-9), f"{tag}: run ends 1 ns after the read ({t_end:.6g} s)")
-        plan = plan_clocks(tim, int(t_end // T) + 1, t_end, freeze=False)
+        plan = plan_clocks(tim, int(t_end // T) + 1)
         # the autozero-off run: az held low, the bench switches on az's phases
         ctl = text[text.lower().find(".control"):].lower()
         off = re.search(r"alter\s+eaz\s+gain\s*=\s*0\b", ctl) and re.search(r"alter\s+eazx\s+gain\s*=\s*1\b", ctl)

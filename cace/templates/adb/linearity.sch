@@ -20,6 +20,8 @@ N -120 -140 -120 -180 {lab=iref}
 C {lab_pin.sym} -120 -180 0 0 {name=l6 sig_type=std_logic lab=iref}
 N -80 -140 -80 -180 {lab=vcm}
 C {lab_pin.sym} -80 -180 0 0 {name=l7 sig_type=std_logic lab=vcm}
+N -40 -140 -40 -180 {lab=dvdd}
+C {lab_pin.sym} -40 -180 0 0 {name=l30 sig_type=std_logic lab=dvdd}
 N -160 180 -160 220 {lab=0}
 C {lab_pin.sym} -160 220 1 0 {name=l8 sig_type=std_logic lab=0}
 N -120 180 -120 260 {lab=az}
@@ -67,6 +69,8 @@ Vdd vdd 0 \{vdd\}
 Vsir vir 0 \{vdd\}
 Iref vir iref \{iref\}
 Vcm vcm 0 \{vcm\}
+* the clock-bus shield on digital vdd, a source of its own (not in the vdd current)
+Vdvdd dvdd 0 \{vdd\}
 * the linearity bench's rotation (spec/adb.yaml timing): every input period
 * gives a held output, each one held as tap 1 of the real plan is. One
 * sample's transfer is memoryless (the branch samples afresh, the OTA and the
@@ -111,7 +115,7 @@ XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 * SC CMFB's steady-state charge through a servo behind 1 GH (open above ~10 Hz)
 .ic v(x1.lpb)=\{vcm\} v(x1.rpb)=\{vcm\} v(x1.lnb)=\{vcm\} v(x1.rnb)=\{vcm\}
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
-Lsv x1.x1.vcmfb vf 1e9
+Lsv CACE\{n_vcmfb\} vf 1e9
 .option noopiter gminsteps=0
 .control
 set num_threads=1

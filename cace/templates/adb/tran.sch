@@ -79,8 +79,8 @@ Vdvdd dvdd 0 \{vdd\}
 * az: phase A of the periods in which the OTA holds no branch: n = 0, 1 (mod 5)
 Vaz az az2 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_bp\} \{t_edge\} \{t_edge\} \{4*tp+t_phase+t_nonoverlap+t_bp\} \{5*tp\})
 Vaz2 az2 0 PULSE(0 \{vdd\} \{tp\} \{t_edge\} \{t_edge\} \{pw-t_bp\} \{5*tp\})
-Vph1 ph1 ph1f PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{tp\})
-Vph2 ph2 ph2f PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{tp\})
+Vph1 ph1 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{tp\})
+Vph2 ph2 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{tp\})
 * branch a: samples in phase A of period 0, holds from phase B of period 1 to the end of phase B of period 4 without a break, and again in phase B of period 5 (mod 10)
 Vsa sa 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{19*t_phase+t_nonoverlap\} \{rot\})
 Vha1 ha ha5 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw\} \{rot\})
@@ -95,13 +95,6 @@ Vhb5 hb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\}
 Vvb0 vb vb1 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 Vvb1 vb1 vb5 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw-t_break_lead\} \{rot\})
 Vvb5 vb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-* end of the run: after the phase B of period n_periods-1 (= 11: branch a's
-* first hold of x10, which runs on without a break through period 12) the
-* CMFB phases keep their phase-B values (ph1 low, ph2 high), a long hold
-* that gives the last output its settled value: ph1's next pulse cancelled,
-* ph2's gap to its next phase B filled. az is low in period 12 (n = 2 mod 5)
-Vph1f ph1f 0 PULSE(0 \{-vdd\} \{n_periods*tp\} \{t_edge\} \{t_edge\} \{pw\} \{far\})
-Vph2f ph2f 0 PULSE(0 \{vdd\} \{n_periods*tp-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{far\})
 * complements: vdd - x, edges aligned
 Eazb azb 0 vdd az 1
 Esab sab 0 vdd sa 1
@@ -150,7 +143,9 @@ Lsv CACE\{n_vcmfb\} vf 1e9
 .control
 set num_threads=1
 set numdgt=12
-let t_run = (CACE\{n_periods\} - 1) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + 3 * CACE\{t_window\}
+* to 1 ns past the read of period n_periods + 2: x10 (sampled in period 10)
+* held from period 11 to 14 on one connection, its tap 4 the settled value
+let t_run = (CACE\{n_periods\} + 2) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\} + 1n
 * steps of at most 50 ps: the charge-injection figures (gain, re-hold) agree
 * with 20 ps and with reltol 1e-4 within 1%; 100 ps moves them by 10%
 tran 50p $&t_run 0 50p
@@ -199,19 +194,20 @@ while m < 4
   let m = m + 1
 end
 let rehold = (rd[4] / xr[4] - rd[0] / xr[0]) * 1e6
-* the last output (x10 = -vfs, from the reset level) held on: settled value,
-* settling to tol from the start of its phase B, error at its read point
+* the last judged output (x10 = -vfs, tap 1 from the reset level): settled
+* value its tap 4, read three periods later on the same connection (the
+* clocks run on as planned); settling to tol from the start of its phase B
+* within the window, and its error at the read point
 let t_b = (n - 1) * tp + CACE\{t_phase\}
-let t_end = t_b + 3 * CACE\{t_window\}
-let t_fin = t_end - 50n
-meas tran vfin avg vod from=$&t_fin to=$&t_end
-let ef = abs(vod - vfin)
 let t_rl = t_b + CACE\{t_edge\} + CACE\{t_window\}
+let t_r4 = t_rl + 3 * tp
+meas tran vfin find vod at=$&t_r4
+let ef = abs(vod - vfin)
 meas tran e_window find ef at=$&t_rl
-* a sample not settled by the end of the run reports 1 us
+* a sample not settled by its read point reports 1 us
 let t_settle = 1u
-meas tran tlast when ef=CACE\{tol\} cross=last from=$&t_b
-if tlast > t_b
+if e_window < CACE\{tol\}
+  meas tran tlast when ef=CACE\{tol\} cross=last from=$&t_b to=$&t_rl
   let t_settle = tlast - t_b
 end
 * supply current, mean up to the last read
