@@ -78,6 +78,19 @@ default_conditions:
   wrong_tol:
     display: Distance from the right sample that counts as wrong (from spec)
     unit: V
+  noise_f_lo:
+    display: .noise integration from (from spec)
+    unit: Hz
+  noise_f_hi:
+    display: .noise integration to (from spec)
+    unit: Hz
+  noise_ppd:
+    display: .noise points per decade (from spec)
+  noise_seed:
+    display: Seed of the transient noise sources (from spec)
+  noise_pscale:
+    display: Power scale of the transient noise sources (1; a planted fault sets 0.5)
+    typical: 1
   vdd:
     display: Supply (from spec, per bench)
     unit: V
@@ -100,6 +113,15 @@ default_conditions:
     unit: s
   t_window:
     display: Settling window (from spec)
+    unit: s
+  ktc_phase:
+    display: Phase of the kT/C transient's clock cycle (from spec)
+    unit: s
+  ktc_offset:
+    display: kT/C clock edges off the noise grid by (from spec)
+    unit: s
+  ktc_step:
+    display: Hold time of the transient noise sources (from spec)
     unit: s
 
 parameters:
@@ -213,3 +235,94 @@ parameters:
         variables: [vos_az, vos_noaz]
         script: adb_offset_mc.py
         script_variables: [offset_3sigma_mV, offset_mean_mV, offset_sigma_mV, offset_noaz_3sigma_mV, suppression, leak_slope]
+
+  noise:
+    display: Output noise of a held sample (sampled and hold phase, switches physical) and its kT/C transient
+    description: >
+      Static configurations by DC shifts of the clocks; bench-only probes q = (lpa-rpa)-(lna-rna) and x = xn-xp. (1) sampling configuration (az sa va, ph1): Re(Z) of each sampling switch = 1/gds at the operating point + the diffusion resistance (from Y = 1/v at lpa, 1 A at 1 MHz, which also gives C). (2) az and va open: the virtual grounds' parasitic Cp from +-1 A at 100 MHz. (3) .noise of p = q - (Cp/C) x, the output a sample becomes in hold (the charge frozen on Cp is put on C), noise_f_lo..noise_f_hi, with a noisy R = Re(Z) and a noiseless -1/R across each sampling switch: model (every device), physical (the switches' model noise replaced by the resistors'). (4) hold configuration (ha va, ph2): .noise of the output the same way, resistors on SO and SV. (5) transient: the kT/C cycle (spec timing ktc_*), trrandom current sources of 4kT/R across the sampling switches scaled by the square root of each switch's conductance, fixed seed, nsamp held outputs read t_bp before va opens. vout = rss of the physical sampled and hold noise; ratio_tran_ac = transient over the .noise of the resistors on p with their spectrum weighted by sinc^2(pi f ktc_step); ratio_phys = physical sampled over sqrt(2kT(C + Cp)/C^2); model_deficit = model sampled over physical; gamma_sw = model switch noise over physical (sampled).
+    spec:
+      vout_uVrms:
+        display: Output noise, physical switches (sampled rss hold)
+        unit: uV
+        maximum:
+          value: any
+      vout_model_uV:
+        display: The same with the kit's switch noise model
+        unit: uV
+        typical:
+          value: any
+      sampled_uV:
+        display: Sampled noise at the output, physical switches
+        unit: uV
+        typical:
+          value: any
+      sampled_model_uV:
+        display: Sampled noise at the output, model
+        unit: uV
+        typical:
+          value: any
+      hold_uV:
+        display: Hold-phase output noise, physical switches
+        unit: uV
+        typical:
+          value: any
+      hold_model_uV:
+        display: Hold-phase output noise, model
+        unit: uV
+        typical:
+          value: any
+      tran_uV:
+        display: Held output noise of the transient (physical sources on the sampling switches)
+        unit: uV
+        typical:
+          value: any
+      ratio_tran_ac:
+        display: tran_uV over the .noise of the same sources (sinc^2-weighted)
+        minimum:
+          value: any
+        maximum:
+          value: any
+      ratio_phys:
+        display: sampled_uV over sqrt(2kT(C + Cp)/C^2)
+        minimum:
+          value: any
+        maximum:
+          value: any
+      model_deficit:
+        display: sampled_model_uV over sampled_uV (the model's shortfall, gates nothing)
+        typical:
+          value: any
+      gamma_sw:
+        display: Sampling switches' model noise over their physical 4kT Re(Z) noise
+        typical:
+          value: any
+      ktc_uV:
+        display: sqrt(2kT(C + Cp)/C^2), C and Cp measured in the deck
+        unit: uV
+        typical:
+          value: any
+      ron_ohm:
+        display: Re(Z) of the input switch SIPa
+        unit: Ohm
+        typical:
+          value: any
+      c_fF:
+        display: Hold capacitor C (with lpa's parasitic), measured
+        unit: fF
+        typical:
+          value: any
+      cp_fF:
+        display: Virtual ground's parasitic Cp per side, measured
+        unit: fF
+        typical:
+          value: any
+      sinc_keep:
+        display: Share of the resistors' .noise the held sources keep (sinc^2 weight)
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: noise.sch
+        format: ascii
+        suffix: .data
+        variables: [vout_uVrms, vout_model_uV, sampled_uV, sampled_model_uV, hold_uV, hold_model_uV, tran_uV, ratio_tran_ac, ratio_phys, model_deficit, gamma_sw, ktc_uV, ron_ohm, c_fF, cp_fF, sinc_keep]

@@ -32,6 +32,14 @@ operating:
   n_periods: 12     # input periods of the transient bench (the input sequence has this many samples)
   seq_seed: 12      # seed of the pseudo-random input sequence (Park-Miller LCG in the deck)
   wrong_tol: 0.01   # V, an output further than this from the sample the clock plan names counts as wrong
+  # noise bench: .noise integrated from noise_f_lo (the autozero cancels the
+  # OTA's noise below ~1/(2 pi x the sample-to-read delay of 0.4-1.4 us);
+  # spec/ota.yaml's hold noise uses the same band) to noise_f_hi (>= 20x the
+  # fastest pole that matters, the virtual ground's Ron Cp at ~200 MHz)
+  noise_f_lo: 1.0e5   # Hz
+  noise_f_hi: 1.0e10  # Hz
+  noise_ppd: 20       # .noise points per decade
+  noise_seed: 1       # seed of the transient noise sources (fixed)
 
 # Clock plan (design timing; book Fig. 4-3(c), Fig. 6-4). Input period
 # T = 2 t_phase: phase A, then phase B. A switch of either phase rises at the
@@ -77,6 +85,15 @@ timing:
   # with t_bp, -900 .. -1000 ppm and -260 .. -320 ppm
   t_break_lead: 1.0
   t_window: 120.5    # design settling_window: t_phase - t_nonoverlap - t_bp - 2 t_edge
+  # kT/C transient (noise bench): the plan above with phases of ktc_phase,
+  # branch a sampling in every phase A and holding in every phase B; the
+  # output read t_bp before the break switch va opens. 33.5 ns of sampling
+  # (8 tau of the sampling loop, ~4 ns: each sample independent of the
+  # last) and 32.5 ns of hold before the read (a held sample is within
+  # 0.3 uV rms of its settled value by then, measured at ss, low C, 125 C)
+  ktc_phase: 37.5
+  ktc_offset: 0.025  # clock edges off the 1 ns grid of the noise sources
+  ktc_step: 1.0      # hold time of the noise sources: white to ~0.5 GHz (the ratio row weights the .noise spectrum by the same sinc^2)
 
 # What each bench runs (see spec/sample_branch.yaml for the keys). The
 # block's corners are ranked by the OTA's input device (its gain and speed
@@ -96,6 +113,18 @@ benches:
     # hot (spec/ota.yaml's offset_mc plan); one sample-hold cycle a sample
     full: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 30}
     ci: {points: [[tt_mm, 27], [slowest_mm, 125]], vdd: [3.0], samples: 8}
+  noise:
+    device: pfet_g5v0d10v5
+    # low C: the most kT/C. Measured (.noise part, 3.0 V, low C): 125 C
+    # 189-192 uV on every device file (fs 191.7, ss 191.2), 27 C 163.5, 3.6 V
+    # 3% lower: the hot slowest input pair at 3.0 V is the worst within
+    # 0.3% and is a point of the ota's noise plan (tests/adb_checks.py
+    # compares with the ota's figure at the same corner); tt at nominal C is
+    # the hand budget's case. nsamp: held samples of the transient (CI:
+    # ratio_tran_ac to +-5% at one sigma, ~35 s of CPU a run)
+    rc: ll
+    full: {devices: [all], temps: [27, 125], vdd: [3.0, 3.6], nsamp: 500, extra: [tt_nn_27]}
+    ci: {points: [[tt, 27], [slowest, 125]], vdd: [3.0], nsamp: 200, extra: [tt_nn_27]}
 
 rows:
   - id: tran.wrong
@@ -148,3 +177,24 @@ rows:
     text: Offset suppression, the autozeroed 3-sigma offset over the one without autozero
     max: 0.05
     brief: "book mu/(1+mu)^2 = 2e-4 at A 5000; charge injection, not the OTA, sets what is left: 0.05 keeps the injection budget's 3 sigma (0.15 mV) under a twentieth of the OTA's 3 sigma"
+  - id: noise.vout_uVrms
+    text: Output noise of one held sample, differential rms - the noise sampled in phase A (the hold capacitors' charge and the charge frozen on the virtual grounds' parasitic Cp, which the hold puts on C) rss the hold phase's output noise, .noise noise_f_lo - noise_f_hi, every switch at its physical 4kT Re(Z) (the model's switch noise replaced, FINDINGS F1)
+    unit: uV
+    # The ADB's share of the output noise limit (spec/interp_l2_design.yaml
+    # noise): allocation.adb = 0.45 of the 250 uVrms limit's power, 28 125
+    # uV^2 at the filter output; an ADB's own (differential) noise power
+    # reaches it with weight adb_weight = 0.8798 (interp_l2.noise_total:
+    # parts adb = 2 w_adb x adb_half), so one ADB may have 28 125 / 0.8798
+    # = 31 966 uV^2 = 250 sqrt(0.45 / 0.8798) = 178.8 uVrms
+    max: 178.8
+    brief: "hand analysis section 7 (book (3.27)): 2 x (adb_ktc + adb_sw + adb_ota) = 2 x (4167 + 996 + 1289) uV^2 = 113.6 uVrms (27 C, nominal C), 138.2 at 125 C and low C; allowed: the ADB's 45% of the 250 uVrms budget in power at weight 0.88, 178.8"
+  - id: noise.ratio_tran_ac
+    text: Held output noise of the transient (trrandom sources of the physical 4kT/R on the sampling switches, nsamp periods of the kT/C clock cycle, fixed seed) over the .noise of the same sources (bench resistors) on p = q - (Cp/C) x, weighted by the sources' sinc^2
+    min: 0.85
+    max: 1.15
+    brief: "the sampling, the charge sharing at the hold and the sources' sizing agree with .noise: 3 sigma of the rms estimate at the CI's 200 samples (1/sqrt(2 nsamp) = 5%); half-power sources give 0.71"
+  - id: noise.ratio_phys
+    text: Sampled noise with the switches physical over the equipartition form sqrt(2kT (C + Cp) / C^2), C and the virtual ground's Cp measured in the deck
+    min: 1.0
+    max: 1.2
+    brief: "a loop of resistors at one temperature samples exactly 2kT(C + Cp)/C^2; the OTA's share of the loop is noisier than a resistor (ota noise.gamma 1.8-2.0), so 1.0 - 1.2; the model's switch noise alone (0.35-0.6 of Nyquist) falls below 1"

@@ -59,3 +59,8 @@ fails or any row does not pass; export always happens first.
   sample with the autozero off (`alter eaz gain = 0`, bench switches on az's phases);
   `scripts/adb_offset_mc.py` takes the spreads, their ratio and the leak slope.
   `tests/bench_vs_spec.py` rebuilds every clock pin's waveform from the deck and holds it to the plan.
+  `noise`: static configurations by DC shift sources under the clocks (altered to -vdd/+vdd in the
+  control block); `.noise` of the sampled output p = q - (Cp/C) x and of the held output, a noisy R
+  and a noiseless -1/R across each closed switch (the model's switch noise replaced by 4kT/R); then
+  the kT/C cycle (spec `ktc_*`) with trrandom currents gated by each switch's conductance, KLU
+  after `reset` (FINDINGS F12). bench_vs_spec holds its clocks to the plan with ktc_phase phases.
