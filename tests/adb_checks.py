@@ -17,13 +17,24 @@ outside:
             (~1.3-1.5)                                             [0.8, 2.0]
   current   mean supply current vs the ota's op.idd at the same corner:
             the switches draw nothing from vdd                   [0.97, 1.03]
+  noise     output noise (rms) vs sqrt(2kT(C + Cp)/C^2 + vh^2): the
+            equipartition of a resistive sampling loop over the hold
+            capacitor C (kit MiM at the corner's R/C, not the bench's) and
+            the virtual ground's Cp (the bench's cp_fF), rss the ota's
+            hold-configuration noise vh (noise.vout_uVrms) at the same
+            corner; the bench is higher by the OTA's excess noise while it
+            samples and the hold switches' physical noise (~1.08)  [0.95, 1.2]
 and reports (gating nothing) the offset suppression against the book's
 mu/(1+mu)^2 and the slope of the autozeroed offset over the other. "worst is
 the worst": each row's reported worst must equal the min (or max) of its
 values. Then every check is run again on planted figures (x2, x0.5, sign)
-and must fail each time; the gain check's plants start from a copy whose
-gain errors are the estimate itself (which must pass), so that they prove
-the window whatever the real figure is. Exit 1 on any miss.
+and must fail each time; the gain and noise checks' plants start from a
+copy whose figures are the estimate itself (which must pass), so that they
+prove the window whatever the real figure is; the noise plants are x2 and
+x0.5 of the noise power (x1.41, x0.71 of the rms) and the noisiest and
+quietest corners' figures swapped, and a noise row whose reported worst is
+its smallest value (min for max) must fail "worst is the worst". Exit 1 on
+any miss.
 """
 import json
 import math
@@ -35,6 +46,9 @@ import yaml
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from verdict import ROOT, bad, check, within  # noqa: E402
 import corners  # noqa: E402
+import devices  # noqa: E402
+
+KB = 1.380649e-23
 
 
 def key(pvt, vdd):
@@ -51,6 +65,40 @@ def by_corner(res, rid):
             return {key(c["pvt"], c.get("vdd", c.get("vh"))): v
                     for c, v in zip(e["conditions"], e["values"]) if v is not None}
     return {}
+
+
+def noise_estimates(res, ota, design):
+    """[(condition, figure, estimate)] of noise.vout_uVrms (uV): see the
+    module text; None as estimate where a part is missing"""
+    byid = {f"{e['param']}.{e['result']}": e for e in res}
+    e, cp = byid.get("noise.vout_uVrms"), byid.get("noise.cp_fF")
+    if not e or not e["values"] or not cp:
+        return []
+    vh = by_corner(ota, "noise.vout_uVrms")
+    hold = design["capacitors"]["adb_hold"]
+    out = []
+    for c, v in zip(e["conditions"], e["values"]):
+        p = corners.parse_pvt(c["pvt"])
+        cps = [x for cc, x in zip(cp["conditions"], cp["values"]) if cc == c]
+        k = key(c["pvt"], c["vdd"])
+        if not cps or cps[0] is None or k not in vh:
+            out.append((c, v, None))
+            continue
+        cap = hold["units"] * mim_cap(hold["w_um"], hold["l_um"], p["rc"])
+        cpar = cps[0] * 1e-15
+        samp = 2 * KB * (p["temp"] + 273.15) / cap * (1 + cpar / cap)
+        out.append((c, v, math.sqrt(samp + (vh[k] * 1e-6) ** 2) * 1e6))
+    return out
+
+
+_MIM = {}
+
+
+def mim_cap(w, l, rc):
+    """one MiM unit at an R/C corner, from the kit (analysis/devices.py)"""
+    if (w, l, rc) not in _MIM:
+        _MIM[(w, l, rc)] = devices.mim_unit_cap(w, l, rc)
+    return _MIM[(w, l, rc)]
 
 
 def checks(res, ota, design, spec):
@@ -84,6 +132,14 @@ def checks(res, ota, design, spec):
                 out.append((False, f"{name}: no {oref} of the ota at {c['pvt']} {c['vdd']} V"))
                 continue
             out.append(within(name, v, est[k], lo, hi, f"{c['pvt']} @ {c['vdd']} V ({ref})"))
+    # output noise vs equipartition + the ota's hold noise
+    est = noise_estimates(res, ota, design)
+    if not est:
+        out.append((False, "noise: no noise.vout_uVrms and cp_fF reported"))
+    for c, v, x in est:
+        where = f"{c['pvt']} @ {c['vdd']} V"
+        out.append((False, f"noise {where}: no ota noise.vout_uVrms or bench cp_fF at this corner") if x is None
+                   else within("noise", v, x, 0.95, 1.2, f"{where} (2kT(C+Cp)/C^2 rss the ota's hold noise)"))
     # worst is the worst
     for r in spec["rows"]:
         e = byid.get(r["id"])
@@ -117,14 +173,24 @@ def report(res, ota):
 
 
 def planted(res, rid, how, base=None):
-    """a copy of the results with figure `rid` planted: x2, x0.5 or sign
-    (negated), applied to `base` values when given"""
+    """a copy of the results with figure `rid` planted: x2, x0.5, sign
+    (negated), p2 / p0.5 (the power doubled / halved: the rms x sqrt 2 /
+    sqrt 0.5), swap (its largest and smallest values exchanged) or minworst
+    (the reported worst = the smallest value), applied to `base` values
+    when given"""
     new = json.loads(json.dumps(res))
     for e in new:
         if f"{e['param']}.{e['result']}" == rid:
-            v = base if base is not None else e["values"]
-            f = {"x2": 2.0, "x0.5": 0.5, "sign": -1.0, "as_is": 1.0}[how]
-            e["values"] = [x * f for x in v]
+            v = list(base if base is not None else e["values"])
+            if how == "swap":
+                i, j = v.index(max(v)), v.index(min(v))
+                v[i], v[j] = v[j], v[i]
+            elif how == "minworst":
+                e["worst"] = min(v)
+            else:
+                f = {"x2": 2.0, "x0.5": 0.5, "sign": -1.0, "as_is": 1.0, "p2": math.sqrt(2), "p0.5": math.sqrt(0.5)}[how]
+                v = [x * f for x in v]
+            e["values"] = v
     return new
 
 
@@ -158,6 +224,18 @@ def main():
     for rid, name in (("offset_mc.offset_noaz_3sigma_mV", "noaz"), ("tran.idd_uA", "current")):
         for how in ("x2", "x0.5"):
             check(fails(planted(res, rid, how), name), f"planted: {rid} {how} is caught by the {name} check")
+    # the noise check's window, from figures equal to the estimate
+    nest = [x for c, v, x in noise_estimates(res, ota, design)]
+    if nest and None not in nest:
+        rid = "noise.vout_uVrms"
+        check(not fails(planted(res, rid, "as_is", nest), "noise"), "planted: output noise equal to the estimate passes the noise check")
+        for how, what in (("p2", "twice the noise power"), ("p0.5", "half the noise power"),
+                          ("swap", "the noisiest and quietest corners swapped")):
+            check(fails(planted(res, rid, how, nest), "noise"), f"planted: output noise at {what} is caught by the noise check")
+        check(fails(planted(res, rid, "minworst"), f"worst of {rid}"),
+              f"planted: {rid} reporting its smallest value as the worst is caught")
+    else:
+        check(False, "planted: no noise estimate to plant against")
     print(f"adb checks: {real} figures off their estimate, {len(bad) - real} planted cases not caught")
     return 1 if bad else 0
 

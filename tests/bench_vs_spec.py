@@ -286,6 +286,58 @@ def control_lets(text):
             if "(" not in m.group(1)]
 
 
+def ktc_plan(tim, n_last):
+    """the noise bench's kT/C cycle: the plan with phases of ktc_phase, edges
+    ktc_offset late; branch a samples in every phase A (az t_bp early, va
+    t_break_lead early) and holds in every phase B (ha, va t_break_lead
+    early), ph1 in A, ph2 in B, branch b open; phase A of period 0 is high
+    from t = 0"""
+    T, tph, tn, te, off = 2 * tim["ktc_phase"], tim["ktc_phase"], tim["t_nonoverlap"], tim["t_edge"], tim["ktc_offset"]
+    lead = tim["t_break_lead"]
+    plan = {}
+    for k in range(n_last + 1):
+        a = off + k * T
+        for clk, early in (("az", tim["t_bp"]), ("sa", 0.0), ("va", lead), ("ph1", 0.0)):
+            plan.setdefault(clk, []).append((-math.inf if k == 0 else a, a + tph - tn - te - early))
+        for clk, early in (("ha", 0.0), ("va", lead), ("ph2", 0.0)):
+            plan.setdefault(clk, []).append((a + tph, a + 2 * tph - tn - te - early))
+    return plan
+
+
+def noise_clocks(text, tim, tag, ns, src, first):
+    """the noise bench: its transient's clocks against ktc_plan, the read
+    point (t_bp before va opens, every period), and the static
+    configurations of its .noise/.ac runs (the clocks' DC shifts)"""
+    T, tph, tn, te = 2 * tim["ktc_phase"], tim["ktc_phase"], tim["t_nonoverlap"], tim["t_edge"]
+    vdd = ns.get("vdd", 0.0)
+    want_rd = tim["ktc_offset"] + 2 * tph - tn - te - tim["t_break_lead"] - tim["t_bp"]
+    t_rd = ev(first.get("t_rd", "0"), {})
+    kp = ev(first.get("kp", "0"), {})
+    nsamp = ev(first.get("nsamp", "0"), {})
+    check(close(t_rd, want_rd) and close(kp, T),
+          f"{tag}: outputs read at {t_rd:.6g} s + k {kp:.4g} s; plan: t_bp before va opens, {want_rd:.6g} s + k {T:.4g} s")
+    ctl = text[text.lower().find(".control"):]
+    check(bool(re.search(r"^tran \$kp \$tstop \$t_rd \S+\s*$", ctl, re.M)) and bool(re.search(r"^linearize vod\s*$", ctl, re.M)),
+          f"{tag}: the transient saves from the first read point with step kp and is linearized there")
+    t_end = want_rd + nsamp * T
+    plan = ktc_plan(tim, int(t_end // T) + 1)
+    t = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ps in plan.values() for q in ps for p in q if 0 <= p <= t_end])
+    compare_clocks(t, src, plan, vdd, te, tag)
+    # static configurations: the clocks' DC shift sources, 0 in the deck
+    # (the transient), moved in the control block: hold = ha va (ph2), float
+    # = az and va open for the virtual grounds' Cp
+    for node in ("azcfg", "sacfg", "vacfg", "hacfg", "ph1cfg", "ph2cfg"):
+        got = src.get(node, [("none", [None])])[0]
+        check(got[0] == "dc" and got[1][0] == 0.0, f"{tag}: clock shift {node} is a DC source of 0 in the deck ({got[0]} {got[1][0]})")
+    shifts = re.findall(r"^alter @v(\w+)cfg\[dc\] = (\$vm|\$vdd|0)\s*$", ctl, re.M)
+    want = [("az", "$vm"), ("va", "$vm"), ("az", "0"), ("va", "0"),
+            ("az", "$vm"), ("sa", "$vm"), ("ha", "$vdd"), ("ph1", "$vm"), ("ph2", "$vdd")]
+    check(shifts == want, f"{tag}: static configurations float (az va open, then back), then hold "
+                          f"(az sa ph1 low, ha ph2 high): {shifts}")
+    check(bool(re.search(r"^let vm = -vdd\s*$", ctl, re.M)) and bool(re.search(r"^let vdd = \S+\s*$", ctl, re.M))
+          and close(ev(first.get("vdd", "0"), {}), vdd), f"{tag}: the shifts are -vdd / +vdd of the deck's supply")
+
+
 def adb_clocks(text, tim, op, tag, pname):
     """the delay block's clock plan (spec/adb.yaml timing): every clock pin,
     the run's length, the read times; the transient's input sequence and the
@@ -303,6 +355,9 @@ def adb_clocks(text, tim, op, tag, pname):
     # the plan's read point: t_bp before the hold switches start to open
     def read(m):
         return m * T + 2 * tph - tn - te - tim["t_bp"]
+    if pname == "noise":
+        noise_clocks(text, tim, tag, ns, src, first)
+        return
     n = int(op["n_periods"])
     if pname == "tran":
         t_end = ev(first.get("t_run", "0"), {})
