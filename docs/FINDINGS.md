@@ -140,3 +140,29 @@ workaround and its entry here leave together.
   with `.ic` (held there during the operating point, released at t = 0); the
   inductors stay where no switch acts on the node (the CMFB servo of vcmfb).
 - **Gone when.** Not tested: `.ic` is right either way.
+
+## F12. ngspice 45: `.noise` refuses KLU, and Sparse 1.3 is slow and jumpy on the adb transient
+
+- **Seen.** With `.option klu` a `noise` analysis stops ("Noise simulation
+  is not (yet) supported with 'option KLU'"). With the default Sparse 1.3
+  the adb's kT/C transient (`cace/templates/adb/noise.sch`) took ~4 ms a
+  time step, 15x KLU's, and its held outputs jumped by ~50 uV at some
+  breakpoints (repeated time points with different values), where KLU's
+  stayed on the settled value.
+- **Workaround.** The deck keeps Sparse for its `.noise`/`.ac` runs and says
+  `option klu` after `reset` (which restores the deck's options), just
+  before the transient.
+- **Gone when.** Not tested: the split is right either way.
+
+## F13. ngspice names per-device noise vectors two ways
+
+- **Seen.** With a points-per-summary argument, `noise` keeps each noise
+  source's contribution; a device inside a subcircuit is
+  `onoise_total.m.x1.xsipa.msky130_fd_pr__nfet_g5v0d10v5`, a top-level
+  resistor `onoise_total_rnsip` (underscore), and a name that does not
+  exist makes `let` fail without stopping the script.
+- **Workaround.** The adb noise bench names each vector it sums and writes
+  its data file only when every value it reports was made (`$?var`), so a
+  missing vector leaves the result empty (a failure), never shifted.
+- **Gone when.** Not tested.
+

@@ -118,10 +118,12 @@ simulation round, and equal lengths (rn taken round the array's top) cost
 
 ## Benches (schematic, CI form; not yet in the block list)
 
-`spec/adb.yaml`, `cace/adb.yaml`, `cace/templates/adb/{tran,offset_mc}.sch`
-(`make cace-adb-schematic MODE=ci`, 95 s; `tests/adb_checks.py` cross-checks
-current, offset and gain). The block is not in `mk/blocks.mk` yet: its gain
-row does not pass, and CI runs every listed block's rows.
+`spec/adb.yaml`, `cace/adb.yaml`, `cace/templates/adb/{tran,offset_mc,noise}.sch`
+(`make cace-adb-schematic MODE=ci`, 95 s without the noise bench, which adds
+~35 s of CPU per corner; `tests/adb_checks.py` cross-checks current, offset,
+gain and noise). The block is not in `mk/blocks.mk` yet: its gain
+row does not pass (and its noise row misses hot, below), and CI runs every
+listed block's rows.
 
 | row | worst (CI corners) | limit | |
 |---|---|---|---|
@@ -134,6 +136,9 @@ row does not pass, and CI runs every listed block's rows.
 | offset_mc.offset_3sigma_mV (with autozero) | 0.065 mV (sigma 0.022) | 0.155 | pass |
 | offset_mc.offset_noaz_3sigma_mV (autozero off) | 7.47 mV | >= 1 | pass |
 | offset_mc.suppression | 0.0088 | 0.05 | pass |
+| noise.vout_uVrms (sampled rss hold, switches physical) | 191.3 uV (ss, low C, 125 C, 3.0 V) | 178.8 | **miss** |
+| noise.ratio_tran_ac | 1.061-1.069 | 0.85-1.15 | pass |
+| noise.ratio_phys | 1.082-1.090 | 1.0-1.2 | pass |
 
 Suppression 0.0088 against the book's mu/(1+mu)^2 = 2e-4 (Table 4-1 (c)):
 switch charge injection, not the OTA, sets the residue. The autozero-open
@@ -157,3 +162,61 @@ Next: the image attenuation re-estimated with tap-dependent gains (the binding
 40 dB row has 10 dB of margin in the hand analysis), then either a limit with
 that reason or a hold that does not re-share (e.g. no reset of the virtual
 ground between re-holds of one branch).
+
+### Output noise (`noise.sch`)
+
+One held sample's output noise is what the branch froze when it sampled
+plus what the hold phase adds while the next stage samples the output; the
+two are independent (white above noise_f_lo; the autozero cancels what lies
+below, as in the ota's noise bench), so the row is their rss. Static
+configurations by DC shifts of the clocks, bench-only probes, five steps:
+
+- Re(Z) of each switch: 1/gds at the operating point plus the diffusion
+  resistance, from Y = 1/v at lpa (1 A, 1 MHz), which also gives C.
+- The virtual grounds' parasitic Cp (az and va open, +-1 A at 100 MHz):
+  371-377 fF per side, against the design's c_pi of 147 fF. When az and va
+  open, Cp keeps its own sampled charge; the hold returns the node to
+  virtual ground and puts that charge on C, so the sampled output is
+  p = (lpa - rpa) - (Cp/C)(xn) per side, not the capacitor voltage alone
+  (p is 17% above the capacitor's voltage noise at ss, 125 C; the
+  transient's held outputs follow p). For resistors at one temperature it
+  is 2kT(C + Cp)/C^2, the equipartition over C and Cp: (1 + Cp/C) =
+  1.38-1.43 times the 2kT/C of the hand analysis.
+- `.noise` of p in the sampling configuration and of the output in the hold
+  configuration, each with a noisy R = Re(Z) and a noiseless -1/R across
+  every closed switch: the model's figure (every device) and the physical
+  one (each switch's model noise, 0.55-0.69 of its Nyquist noise here,
+  FINDINGS F1, replaced by its resistor's).
+- A transient of the kT/C cycle (the clock plan with 37.5 ns phases:
+  sample, hold, read t_bp before va opens; nsamp periods, seed fixed):
+  trrandom currents of 4kT/R across the sampling switches, each scaled by
+  the square root of its switch's conductance (gate drive over vth, read at
+  the operating point) so that it dies as the switch opens; an ungated
+  current keeps charging the floating plate and more than doubled the held
+  noise. Against the same resistors' `.noise` of p (weighted by the held sources'
+  sinc^2, 0.85-0.89 of it kept): 1.06-1.07 at the CI's 200 samples (one
+  seed), 1.004 with 1000 samples of another seed.
+
+| CI point (3.0 V) | out | model | sampled (model) | hold (model) | ratio_phys | C, Cp |
+|---|---|---|---|---|---|---|
+| tt, nominal C, 27 C | 151.0 uV | 129.9 | 116.3 (95.9) | 96.3 (87.6) | 1.085 | 995, 377 fF |
+| tt, low C, 27 C | 163.5 uV | 141.1 | 127.2 (105.3) | 102.7 (93.9) | 1.090 | 872, 377 fF |
+| ss, low C, 125 C | 191.3 uV | 172.7 | 145.3 (128.0) | 124.3 (115.9) | 1.082 | 870, 371 fF |
+
+Measured once over every device file at 125 C, low C, 3.0 V: 188.8 (sf) to
+191.7 uV (fs); at 3.6 V 3% lower. 35 s of CPU per CI point (KLU for the
+transient, FINDINGS F12).
+
+The limit is the ADB's allocation (45% of the 250 uVrms budget's power at
+weight 0.88, 178.8 uV); the hand figure (section 7, book (3.27)) is 113.6
+uV at 27 C and nominal C, 138.2 at 125 C and low C. The block misses it hot
+(191.3 uV, 7% over in rms) and meets it at 27 C. Against the hand figure:
+the sampled part is 1.27 times (the virtual ground's Cp, which (3.27) does
+not have, and the OTA's noise while it samples, ratio_phys 1.08), the hold
+part 1.4-1.6 times (as the ota's own hold-noise row found, 119 against 68
+uV). With the hand analysis' other blocks unchanged the filter would be at
+244 uVrms at 125 C and low C, inside the 250 uV limit but through its 15%
+reserve. Levers: Cp/C (the input pair's gate area and the switches on the
+virtual ground) and the hold noise (the OTA's gm over its load); a decision
+for the noise budget, not made here.
+
