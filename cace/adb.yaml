@@ -82,6 +82,19 @@ default_conditions:
     display: Held samples of the linearity bench's sine (from spec)
   lin_k:
     display: Sine cycles in lin_n samples (from spec)
+  noise_f_lo:
+    display: .noise integration from (from spec)
+    unit: Hz
+  noise_f_hi:
+    display: .noise integration to (from spec)
+    unit: Hz
+  noise_ppd:
+    display: .noise points per decade (from spec)
+  noise_seed:
+    display: Seed of the transient noise sources (from spec)
+  noise_pscale:
+    display: Power scale of the transient noise sources (1; a planted fault sets 0.5)
+    typical: 1
   vdd:
     display: Supply (from spec, per bench)
     unit: V
@@ -107,6 +120,15 @@ default_conditions:
     unit: s
   n_vcmfb:
     display: The OTA's CMFB node as the netlist names it (from spec nodes, per source)
+  ktc_phase:
+    display: Phase of the kT/C transient's clock cycle (from spec)
+    unit: s
+  ktc_offset:
+    display: kT/C clock edges off the noise grid by (from spec)
+    unit: s
+  ktc_step:
+    display: Hold time of the transient noise sources (from spec)
+    unit: s
 
 parameters:
   tran:
@@ -223,7 +245,7 @@ parameters:
   linearity:
     display: Linearity of the held value, a held sine through one cell
     description: >
-      A held differential sine x[j] = vfs sin(2 pi lin_k j / lin_n) (2 Vpp differential at vfs 1 V), one sample per input period, through the linearity rotation of spec/adb.yaml (branch a samples in phase A of even periods and holds in phase B of the next, branch b one period later; az in every phase A), so that every output is held as tap 1 of the real plan is. Each output read t_bp before its hold switches open, against the input its branch sampled. The sine passes each level twice: a level's output is the mean of its outputs (the two differ by a linear share of the neighbouring sample, taken by the other branch while this one floats: memory = the largest distance of an output from its level's mean); INL = largest distance of the level outputs from their least-squares line over the input; gain = the line's slope; THD = harmonics 2-5 over the fundamental from the DFT of the lin_n outputs (coherent, no window); HD2 and HD3 each. The held pairs go to a side file for the polynomial cross-check (tests/adb_checks.py).
+      A held differential sine x[j] = vfs sin(2 pi lin_k j / lin_n) (2 Vpp differential at vfs 1 V), one sample every two input periods, through the linearity rotation of spec/adb.yaml (sample j in phase A of period 2j, branch a for even j and b for odd j, held in phase B of the next period after the OTA's reset with nothing sampled; az in every phase A), so that every output is held as tap 1 of the real plan is. Each output read t_bp before its hold switches open, against the input its branch sampled. The sine passes each level twice: a level's output is the mean of its outputs (memory = the largest distance of an output from its level's mean: what of the neighbouring samples reaches it); INL = largest distance of the level outputs from their least-squares line over the input; gain = the line's slope; THD = harmonics 2-5 over the fundamental from the DFT of the lin_n outputs (coherent, no window); HD2 and HD3 each. The held pairs go to a side file for the polynomial cross-check (tests/adb_checks.py).
     spec:
       thd_dB:
         display: THD, harmonics 2-5
@@ -260,3 +282,94 @@ parameters:
         format: ascii
         suffix: .data
         variables: [thd_dB, hd2_dB, hd3_dB, inl_uV, memory_uV, gain]
+
+  noise:
+    display: Output noise of a held sample (sampled and hold phase, switches physical) and its kT/C transient
+    description: >
+      Static configurations by DC shifts of the clocks; bench-only probes q = (lpa-rpa)-(lna-rna) and x = xn-xp. (1) sampling configuration (az sa va, ph1): Re(Z) of each sampling switch = 1/gds at the operating point + the diffusion resistance (from Y = 1/v at lpa, 1 A at 1 MHz, which also gives C). (2) az and va open: the virtual grounds' parasitic Cp from +-1 A at 100 MHz. (3) .noise of p = q - (Cp/C) x, the output a sample becomes in hold (the charge frozen on Cp is put on C), noise_f_lo..noise_f_hi, with a noisy R = Re(Z) and a noiseless -1/R across each sampling switch: model (every device), physical (the switches' model noise replaced by the resistors'). (4) hold configuration (ha va, ph2): .noise of the output the same way, resistors on SO and SV. (5) transient: the kT/C cycle (spec timing ktc_*), trrandom current sources of 4kT/R across the sampling switches scaled by the square root of each switch's conductance, fixed seed, nsamp held outputs read t_bp before va opens. vout = rss of the physical sampled and hold noise; ratio_tran_ac = transient over the .noise of the resistors on p with their spectrum weighted by sinc^2(pi f ktc_step); ratio_phys = physical sampled over sqrt(2kT(C + Cp)/C^2); model_deficit = model sampled over physical; gamma_sw = model switch noise over physical (sampled).
+    spec:
+      vout_uVrms:
+        display: Output noise, physical switches (sampled rss hold)
+        unit: uV
+        maximum:
+          value: any
+      vout_model_uV:
+        display: The same with the kit's switch noise model
+        unit: uV
+        typical:
+          value: any
+      sampled_uV:
+        display: Sampled noise at the output, physical switches
+        unit: uV
+        typical:
+          value: any
+      sampled_model_uV:
+        display: Sampled noise at the output, model
+        unit: uV
+        typical:
+          value: any
+      hold_uV:
+        display: Hold-phase output noise, physical switches
+        unit: uV
+        typical:
+          value: any
+      hold_model_uV:
+        display: Hold-phase output noise, model
+        unit: uV
+        typical:
+          value: any
+      tran_uV:
+        display: Held output noise of the transient (physical sources on the sampling switches)
+        unit: uV
+        typical:
+          value: any
+      ratio_tran_ac:
+        display: tran_uV over the .noise of the same sources (sinc^2-weighted)
+        minimum:
+          value: any
+        maximum:
+          value: any
+      ratio_phys:
+        display: sampled_uV over sqrt(2kT(C + Cp)/C^2)
+        minimum:
+          value: any
+        maximum:
+          value: any
+      model_deficit:
+        display: sampled_model_uV over sampled_uV (the model's shortfall, gates nothing)
+        typical:
+          value: any
+      gamma_sw:
+        display: Sampling switches' model noise over their physical 4kT Re(Z) noise
+        typical:
+          value: any
+      ktc_uV:
+        display: sqrt(2kT(C + Cp)/C^2), C and Cp measured in the deck
+        unit: uV
+        typical:
+          value: any
+      ron_ohm:
+        display: Re(Z) of the input switch SIPa
+        unit: Ohm
+        typical:
+          value: any
+      c_fF:
+        display: Hold capacitor C (with lpa's parasitic), measured
+        unit: fF
+        typical:
+          value: any
+      cp_fF:
+        display: Virtual ground's parasitic Cp per side, measured
+        unit: fF
+        typical:
+          value: any
+      sinc_keep:
+        display: Share of the resistors' .noise the held sources keep (sinc^2 weight)
+        typical:
+          value: any
+    tool:
+      ngspice:
+        template: noise.sch
+        format: ascii
+        suffix: .data
+        variables: [vout_uVrms, vout_model_uV, sampled_uV, sampled_model_uV, hold_uV, hold_model_uV, tran_uV, ratio_tran_ac, ratio_phys, model_deficit, gamma_sw, ktc_uV, ron_ohm, c_fF, cp_fF, sinc_keep]

@@ -38,14 +38,23 @@ operating:
   n_periods: 12     # input periods of the transient bench (the input sequence has this many samples)
   seq_seed: 12      # seed of the pseudo-random input sequence (Park-Miller LCG in the deck)
   wrong_tol: 0.01   # V, an output further than this from the sample the clock plan names counts as wrong
-  # linearity bench: a held sine x[j] = vfs sin(2 pi lin_k j / lin_n) in
-  # period j, one output per sample. lin_k and lin_n coprime: the samples
-  # take lin_n different phases, so the held levels are vfs sin(2 pi i /
-  # lin_n), i = 0..lin_n-1, both ends (+/- vfs) among them (lin_n a multiple
-  # of 4); harmonics 1-5 fall in bins 3, 6, 9, 12, 15, each its own, none at
-  # 0 or lin_n/2 (the coherent DFT needs no window)
-  lin_n: 32
+  # linearity bench: a held sine x[j] = vfs sin(2 pi lin_k j / lin_n),
+  # sample j taken in period 2j, one output per sample. lin_k and lin_n
+  # coprime: the samples take lin_n different phases, so the held levels are
+  # vfs sin(2 pi i / lin_n), i = 0..lin_n-1, both ends (+/- vfs) among them
+  # (lin_n a multiple of 4); harmonics 1-5 fall in bins 3, 6, 7, 4, 1 (9, 12
+  # and 15 folded), each its own, none at 0 or lin_n/2 (the coherent DFT
+  # needs no window)
+  lin_n: 16
   lin_k: 3
+  # noise bench: .noise integrated from noise_f_lo (the autozero cancels the
+  # OTA's noise below ~1/(2 pi x the sample-to-read delay of 0.4-1.4 us);
+  # spec/ota.yaml's hold noise uses the same band) to noise_f_hi (>= 20x the
+  # fastest pole that matters, the virtual ground's Ron Cp at ~200 MHz)
+  noise_f_lo: 1.0e5   # Hz
+  noise_f_hi: 1.0e10  # Hz
+  noise_ppd: 20       # .noise points per decade
+  noise_seed: 1       # seed of the transient noise sources (fixed)
 
 # Clock plan (design timing; book Fig. 4-3(c), Fig. 6-4). Input period
 # T = 2 t_phase: phase A, then phase B. A switch of either phase rises at the
@@ -77,17 +86,17 @@ operating:
 # operating point taken there) and runs the plan to the read of period
 # n_periods + 2 = 14: x10 (= -vfs, the settling sample) is held from period
 # 11 to 14 on one connection, and its tap 4 is its settled value.
-# The linearity bench's rotation (its own plan, two periods, so that each
-# input period gives a held output; tests/bench_vs_spec.py plan_clocks,
-# rotation "linearity"): branch a samples in phase A of even periods and
-# holds in phase B of the next (odd) one, branch b the same one period
-# later; az, ph1 in every phase A. Each hold is then preceded, as tap 1 of
-# the real plan, by: sample (A), float (B, the other branch holds), float
-# through the OTA's reset (A), hold (B). The one difference, the other
-# branch sampling during that reset (as before the real plan's tap 5), puts
-# ~2e-4 of the next sample into the held output: linear, so the DFT sees a
-# phase and the INL (a level's mean over the sine's two passes) none.
-# The run ends 1 ns after the read of period lin_n (x[lin_n - 1]).
+# The linearity bench's rotation (its own plan, four periods, two samples;
+# tests/bench_vs_spec.py plan_clocks, rotation "linearity"): sample j in
+# phase A of period 2j, by branch a for even j and b for odd j; az, ph1 in
+# every phase A. A branch samples (A), floats while the other re-holds (B),
+# floats through the OTA's reset with nothing sampled (A), holds (B, read:
+# tap 1 of the real plan, the same sequence), and re-holds once more in the
+# next phase B (not read) while the other samples. (A two-period rotation,
+# the other branch sampling during that reset, put ~2e-4 of the next sample
+# into the schematic's outputs and 1-5 mV into the C-extracted block's,
+# through the two branches' top-plate coupling: the real plan has it before
+# tap 5 only.) The run ends 1 ns after the read of period 2 lin_n - 1.
 timing:
   unit: ns
   t_phase: 125.0
@@ -102,6 +111,15 @@ timing:
   # with t_bp, -900 .. -1000 ppm and -260 .. -320 ppm
   t_break_lead: 1.0
   t_window: 120.5    # design settling_window: t_phase - t_nonoverlap - t_bp - 2 t_edge
+  # kT/C transient (noise bench): the plan above with phases of ktc_phase,
+  # branch a sampling in every phase A and holding in every phase B; the
+  # output read t_bp before the break switch va opens. 33.5 ns of sampling
+  # (8 tau of the sampling loop, ~4 ns: each sample independent of the
+  # last) and 32.5 ns of hold before the read (a held sample is within
+  # 0.3 uV rms of its settled value by then, measured at ss, low C, 125 C)
+  ktc_phase: 37.5
+  ktc_offset: 0.025  # clock edges off the 1 ns grid of the noise sources
+  ktc_step: 1.0      # hold time of the noise sources: white to ~0.5 GHz (the ratio row weights the .noise spectrum by the same sinc^2)
 
 # What each bench runs (see spec/sample_branch.yaml for the keys). The
 # block's corners are ranked by the OTA's input device (its gain and speed
@@ -126,6 +144,18 @@ benches:
     rc: hh            # high C: the slowest settling (an unsettled output bends at the ends first)
     full: {devices: [all], temps: [-40, 27, 125], vdd: [3.0, 3.6]}
     ci: {points: [[tt, 27], [slowest, 125], [fastest, -40]], vdd: [3.0, 3.6]}
+  noise:
+    device: pfet_g5v0d10v5
+    # low C: the most kT/C. Measured (.noise part, 3.0 V, low C): 125 C
+    # 189-192 uV on every device file (fs 191.7, ss 191.2), 27 C 163.5, 3.6 V
+    # 3% lower: the hot slowest input pair at 3.0 V is the worst within
+    # 0.3% and is a point of the ota's noise plan (tests/adb_checks.py
+    # compares with the ota's figure at the same corner); tt at nominal C is
+    # the hand budget's case. nsamp: held samples of the transient (CI:
+    # ratio_tran_ac to +-5% at one sigma, ~35 s of CPU a run)
+    rc: ll
+    full: {devices: [all], temps: [27, 125], vdd: [3.0, 3.6], nsamp: 500, extra: [tt_nn_27]}
+    ci: {points: [[tt, 27], [slowest, 125]], vdd: [3.0], nsamp: 200, extra: [tt_nn_27]}
 
 rows:
   - id: tran.wrong
@@ -202,3 +232,34 @@ rows:
     # read as the 2 V peak to peak.)
     max: 223.6
     brief: "issue 12: linearity of the held value over the 2 Vpp differential range, INL in uV"
+  - id: noise.vout_uVrms
+    text: Output noise of one held sample, differential rms - the noise sampled in phase A (the hold capacitors' charge and the charge frozen on the virtual grounds' parasitic Cp, which the hold puts on C) rss the hold phase's output noise, .noise noise_f_lo - noise_f_hi, every switch at its physical 4kT Re(Z) (the model's switch noise replaced, FINDINGS F1)
+    unit: uV
+    # The ADB's share of the output noise limit (spec/interp_l2_design.yaml
+    # noise): allocation.adb = 0.45 of the 250 uVrms limit's power, 28 125
+    # uV^2 at the filter output; an ADB's own (differential) noise power
+    # reaches it with weight adb_weight = 0.8798 (interp_l2.noise_total:
+    # parts adb = 2 w_adb x adb_half), so one ADB may have 28 125 / 0.8798
+    # = 31 966 uV^2 = 250 sqrt(0.45 / 0.8798) = 178.8 uVrms.
+    # Limit changed once (issue 12), from the hand allocation's 0.45 to 0.55
+    # of the limit's power (250 sqrt(0.55 / 0.8798) = 197.7 uVrms), the
+    # reserve from 0.15 to 0.05: the measured block puts the sampled noise at
+    # 1.27 x the hand's (the virtual ground's Cp = 0.37 pF, not the design's
+    # 0.15, keeps its own kT/C and gives it back at the hold: 1 + Cp/C) and
+    # the hold noise at 1.4-1.6 x (the OTA's gamma ~2 against 1.6, as its own
+    # hold-noise row showed); 191 uV hot. The filter total with the hand's
+    # other blocks comes to ~244 uVrms hot: the binding output-noise row
+    # stays on the unmet list until the filter is measured; the lever is the
+    # hold capacitor (6 units: ~163 uV, docs/adb_design.md)
+    max: 197.7
+    brief: "hand analysis section 7 (book (3.27)): 2 x (adb_ktc + adb_sw + adb_ota) = 2 x (4167 + 996 + 1289) uV^2 = 113.6 uVrms (27 C, nominal C), 138.2 at 125 C and low C; the ADB's 45% of the 250 uVrms budget in power at weight 0.88: 178.8"
+  - id: noise.ratio_tran_ac
+    text: Held output noise of the transient (trrandom sources of the physical 4kT/R on the sampling switches, nsamp periods of the kT/C clock cycle, fixed seed) over the .noise of the same sources (bench resistors) on p = q - (Cp/C) x, weighted by the sources' sinc^2
+    min: 0.85
+    max: 1.15
+    brief: "the sampling, the charge sharing at the hold and the sources' sizing agree with .noise: 3 sigma of the rms estimate at the CI's 200 samples (1/sqrt(2 nsamp) = 5%); half-power sources give 0.71"
+  - id: noise.ratio_phys
+    text: Sampled noise with the switches physical over the equipartition form sqrt(2kT (C + Cp) / C^2), C and the virtual ground's Cp measured in the deck
+    min: 1.0
+    max: 1.2
+    brief: "a loop of resistors at one temperature samples exactly 2kT(C + Cp)/C^2; the OTA's share of the loop is noisier than a resistor (ota noise.gamma 1.8-2.0), so 1.0 - 1.2; the model's switch noise alone (0.35-0.6 of Nyquist) falls below 1"

@@ -250,15 +250,19 @@ def plan_clocks(tim, n_last, rotation="taps"):
             rs = -math.inf
         plan.setdefault(clk, []).append((rs, fs))
     if rotation == "linearity":
-        # az in every phase A; a branch samples in phase A of every other
-        # period (a even, b odd) and holds in phase B of the next one
+        # az, ph1 in every phase A; sample j in phase A of period 2j (a for
+        # even j, b for odd j); a branch holds in phase B of the next period
+        # (read) and of the one after (while the other samples)
         for k in range(n_last + 1):
-            smp, hld = ("a", "b") if k % 2 == 0 else ("b", "a")
+            r = k % 4
             add("az", "A", k, tim["t_bp"])
             add("ph1", "A", k)
             add("ph2", "B", k)
-            add("s" + smp, "A", k)
-            add("v" + smp, "A", k, lead)
+            if r in (0, 2):
+                smp = "a" if r == 0 else "b"
+                add("s" + smp, "A", k)
+                add("v" + smp, "A", k, lead)
+            hld = "a" if r in (1, 2) else "b"
             add("h" + hld, "B", k)
             add("v" + hld, "B", k, lead)
         return plan
@@ -337,6 +341,58 @@ def control_lets(text):
             if "(" not in m.group(1)]
 
 
+def ktc_plan(tim, n_last):
+    """the noise bench's kT/C cycle: the plan with phases of ktc_phase, edges
+    ktc_offset late; branch a samples in every phase A (az t_bp early, va
+    t_break_lead early) and holds in every phase B (ha, va t_break_lead
+    early), ph1 in A, ph2 in B, branch b open; phase A of period 0 is high
+    from t = 0"""
+    T, tph, tn, te, off = 2 * tim["ktc_phase"], tim["ktc_phase"], tim["t_nonoverlap"], tim["t_edge"], tim["ktc_offset"]
+    lead = tim["t_break_lead"]
+    plan = {}
+    for k in range(n_last + 1):
+        a = off + k * T
+        for clk, early in (("az", tim["t_bp"]), ("sa", 0.0), ("va", lead), ("ph1", 0.0)):
+            plan.setdefault(clk, []).append((-math.inf if k == 0 else a, a + tph - tn - te - early))
+        for clk, early in (("ha", 0.0), ("va", lead), ("ph2", 0.0)):
+            plan.setdefault(clk, []).append((a + tph, a + 2 * tph - tn - te - early))
+    return plan
+
+
+def noise_clocks(text, tim, tag, ns, src, first):
+    """the noise bench: its transient's clocks against ktc_plan, the read
+    point (t_bp before va opens, every period), and the static
+    configurations of its .noise/.ac runs (the clocks' DC shifts)"""
+    T, tph, tn, te = 2 * tim["ktc_phase"], tim["ktc_phase"], tim["t_nonoverlap"], tim["t_edge"]
+    vdd = ns.get("vdd", 0.0)
+    want_rd = tim["ktc_offset"] + 2 * tph - tn - te - tim["t_break_lead"] - tim["t_bp"]
+    t_rd = ev(first.get("t_rd", "0"), {})
+    kp = ev(first.get("kp", "0"), {})
+    nsamp = ev(first.get("nsamp", "0"), {})
+    check(close(t_rd, want_rd) and close(kp, T),
+          f"{tag}: outputs read at {t_rd:.6g} s + k {kp:.4g} s; plan: t_bp before va opens, {want_rd:.6g} s + k {T:.4g} s")
+    ctl = text[text.lower().find(".control"):]
+    check(bool(re.search(r"^tran \$kp \$tstop \$t_rd \S+\s*$", ctl, re.M)) and bool(re.search(r"^linearize vod\s*$", ctl, re.M)),
+          f"{tag}: the transient saves from the first read point with step kp and is linearized there")
+    t_end = want_rd + nsamp * T
+    plan = ktc_plan(tim, int(t_end // T) + 1)
+    t = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ps in plan.values() for q in ps for p in q if 0 <= p <= t_end])
+    compare_clocks(t, src, plan, vdd, te, tag)
+    # static configurations: the clocks' DC shift sources, 0 in the deck
+    # (the transient), moved in the control block: hold = ha va (ph2), float
+    # = az and va open for the virtual grounds' Cp
+    for node in ("azcfg", "sacfg", "vacfg", "hacfg", "ph1cfg", "ph2cfg"):
+        got = src.get(node, [("none", [None])])[0]
+        check(got[0] == "dc" and got[1][0] == 0.0, f"{tag}: clock shift {node} is a DC source of 0 in the deck ({got[0]} {got[1][0]})")
+    shifts = re.findall(r"^alter @v(\w+)cfg\[dc\] = (\$vm|\$vdd|0)\s*$", ctl, re.M)
+    want = [("az", "$vm"), ("va", "$vm"), ("az", "0"), ("va", "0"),
+            ("az", "$vm"), ("sa", "$vm"), ("ha", "$vdd"), ("ph1", "$vm"), ("ph2", "$vdd")]
+    check(shifts == want, f"{tag}: static configurations float (az va open, then back), then hold "
+                          f"(az sa ph1 low, ha ph2 high): {shifts}")
+    check(bool(re.search(r"^let vm = -vdd\s*$", ctl, re.M)) and bool(re.search(r"^let vdd = \S+\s*$", ctl, re.M))
+          and close(ev(first.get("vdd", "0"), {}), vdd), f"{tag}: the shifts are -vdd / +vdd of the deck's supply")
+
+
 def adb_clocks(text, tim, op, tag, pname):
     """the delay block's clock plan (spec/adb.yaml timing): every clock pin,
     the run's length, the read times; the transient's input sequence and the
@@ -355,26 +411,29 @@ def adb_clocks(text, tim, op, tag, pname):
     # the plan's read point: t_bp before the hold switches start to open
     def read(m):
         return m * T + 2 * tph - tn - te - tim["t_bp"]
+    if pname == "noise":
+        noise_clocks(text, tim, tag, ns, src, first)
+        return
     n = int(op["n_periods"])
     if pname == "linearity":
         n = int(op["lin_n"])
         t_end = ev(first.get("t_run", "0"), {})
-        want_end = read(n) + 1e-9
-        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns after the read of period lin_n = {want_end:.6g} s")
-        # the output of period m is x[m-1], sampled in phase A of period m-1
+        want_end = read(2 * n - 1) + 1e-9
+        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns after the read of period 2 lin_n - 1 = {want_end:.6g} s")
+        # the output of period 2m-1 is x[m-1], sampled in phase A of period 2m-2
         loop = {"tp": T}
         ok_rd = ok_x = True
         for m in range(1, n + 1):
             loop["m"] = m
-            ok_rd &= close(ev(first.get("t_rd", "0"), loop), read(m))
+            ok_rd &= close(ev(first.get("t_rd", "0"), loop), read(2 * m - 1))
             tx = ev(first.get("t_x", "0"), loop)
-            ok_x &= (m - 1) * T < tx < (m - 1) * T + tph - tn - te
-        check(ok_rd, f"{tag}: the outputs of periods 1..{n} are read t_bp before the hold switches open")
-        check(ok_x, f"{tag}: each output is held against the input of the period before, in its phase A")
-        # the input: x[j] held in period j, the step t_nonoverlap before it
+            ok_x &= (2 * m - 2) * T < tx < (2 * m - 2) * T + tph - tn - te
+        check(ok_rd, f"{tag}: the outputs of periods 1, 3, .., {2 * n - 1} are read t_bp before the hold switches open")
+        check(ok_x, f"{tag}: each output is held against the input of its sampling period, two before, in its phase A")
+        # the input: x[j] held in periods 2j and 2j+1, the step t_nonoverlap before period 2j
         xs, ok_seq, bins = lin_sequence(op)
         check(ok_seq, f"{tag}: spec lin_n {n}, lin_k {op['lin_k']}: coprime, lin_n a multiple of 4, harmonics 1-5 in bins {bins}, each its own, none at 0 or lin_n/2")
-        steps = [(j * T - tn, j * T - tn + te) for j in range(1, n + 1)]
+        steps = [(2 * j * T - tn, 2 * j * T - tn + te) for j in range(1, n + 1)]
         tt = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ab in steps for p in ab])
         xt = np.interp(tt, [0.0] + [p for a, b in steps for p in (a, b)],
                        [xs[0]] + [x for j in range(1, n + 1) for x in (xs[j - 1], xs[j])])
@@ -386,7 +445,7 @@ def adb_clocks(text, tim, op, tag, pname):
             print(f"note  {tag}: input expression: {e}")
         check(vin[0] is not None and vin[1] is not None and np.allclose(vin[0] - op["vcm"], xt / 2, atol=1e-9)
               and np.allclose(vin[1] - op["vcm"], -xt / 2, atol=1e-9),
-              f"{tag}: inp/inn = vcm +/- x[j]/2 in period j, x[j] = vfs sin(2 pi lin_k j / lin_n), the step t_nonoverlap before the period")
+              f"{tag}: inp/inn = vcm +/- x[j]/2 in periods 2j and 2j+1, x[j] = vfs sin(2 pi lin_k j / lin_n), the step t_nonoverlap before period 2j")
         plan = plan_clocks(tim, int(t_end // T) + 1, rotation="linearity")
         runs = [({}, ())]
     elif pname == "tran":

@@ -89,6 +89,10 @@ run_test ota_doc_check              $PY tests/ota_doc_check.py "$BUILD"
 run_test tian_probe                 $K python3 tests/tian_probe.py
 # the delay block's schematic sizes (hold capacitors, switches and their dummies) = the design file
 run_test adb_vs_design              $PY tests/adb_vs_design.py
+# the delay block's figures against independent estimates (-(1+K_Q)/A, the ota's offset and
+# current, the held pairs' polynomial, equipartition + the ota's hold noise), planted cases caught
+run_test adb_checks                 $K $PY tests/adb_checks.py "$BUILD" schematic
+run_test adb_checks_pex             $K $PY tests/adb_checks.py "$BUILD" pex
 # the OTA's spec (operating point, hold network, load, clock plan, gain limits) = the design file
 run_test ota_vs_design              $K $PY tests/ota_vs_design.py
 # sample_branch's settling and Cs against closed forms from the kit models

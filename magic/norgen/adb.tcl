@@ -173,7 +173,7 @@ proc norgen::adb_draw {params} {
     # switch while the branch samples and across the hold capacitor while it
     # holds: a gain error of -Cc/C (outn beside xp, 4.9 fF, was -2500 ppm on
     # the C-extracted block)
-    set spines {lpa lna outp outn lpb lnb rpa rna rpb rnb xp xn}
+    set spines {outp outn lpb lnb lpa lna rpa rna xp xn rpb rnb}
     set cp [rule ota_col_pitch]
     set xs0 [expr {max($xarr1, $rx1 + $gx) + [rule ota_chan] + $hw}]
     set sx [dict create]
@@ -192,7 +192,7 @@ proc norgen::adb_draw {params} {
     # tracks bottom to top: the outputs lowest, so the autozero switch's
     # output stub stops short and its virtual-ground stub does not run
     # beside it up the band; the top plates beside the bottoms, not the outputs
-    set tracks {outp outn inp inn lpa lna lpb lnb rpa rna rpb rnb xp xn}
+    set tracks {outp outn inp inn lpb lnb lpa lna rpa rna xp xn rpb rnb}
     set tp [rule adb_trk_pitch]
     set tw [rule adb_trk_w]
     set ty [dict create]

@@ -62,8 +62,8 @@ C {code_shown.sym} 400 -300 0 0 {name=sim only_toplevel=false value=".include CA
 .param lin_n=CACE\{lin_n\} lin_k=CACE\{lin_k\}
 .param t_phase=CACE\{t_phase\} t_nonoverlap=CACE\{t_nonoverlap\} t_edge=CACE\{t_edge\} t_bp=CACE\{t_bp\} t_break_lead=CACE\{t_break_lead\} t_window=CACE\{t_window\}
 * input period tp; a phase switch is high for pw between its edges; the
-* linearity rotation repeats every two periods (rot)
-.param tp=\{2*t_phase\} pw=\{t_phase-t_nonoverlap-2*t_edge\} rot=\{4*t_phase\}
+* linearity rotation repeats every four periods (rot)
+.param tp=\{2*t_phase\} pw=\{t_phase-t_nonoverlap-2*t_edge\} rot=\{8*t_phase\}
 Vdd vdd 0 \{vdd\}
 * iref from its own supply: the vdd pin current is the OTA's alone
 Vsir vir 0 \{vdd\}
@@ -71,26 +71,32 @@ Iref vir iref \{iref\}
 Vcm vcm 0 \{vcm\}
 * the clock-bus shield on digital vdd, a source of its own (not in the vdd current)
 Vdvdd dvdd 0 \{vdd\}
-* the linearity bench's rotation (spec/adb.yaml timing): every input period
-* gives a held output, each one held as tap 1 of the real plan is. One
-* sample's transfer is memoryless (the branch samples afresh, the OTA and the
-* outputs reset in every phase A), so the sine needs no five-period plan.
+* the linearity bench's rotation (spec/adb.yaml timing): sample j in phase A
+* of period 2j (branch a for even j, b for odd), held as the real plan holds
+* tap 1: float while the other branch re-holds (phase B), float through the
+* OTA's reset with nothing sampled (phase A of period 2j+1), hold (phase B,
+* read); the branch re-holds once more in phase B of period 2j+2 (not read).
 * Phase-A clocks start high at t = 0 (phase A of period 0, operating point).
 * az and ph1: every phase A (az falling t_bp before the others); ph2: every phase B
 Vaz az 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_bp\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap+t_bp\} \{tp\})
 Vph1 ph1 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{t_phase+t_nonoverlap\} \{tp\})
 Vph2 ph2 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{tp\})
-* branch a: samples in phase A of even periods, holds in phase B of odd ones
-Vsa sa 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{3*t_phase+t_nonoverlap\} \{rot\})
-Vha ha 0 PULSE(0 \{vdd\} \{tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vva0 va va1 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_break_lead\} \{t_edge\} \{t_edge\} \{3*t_phase+t_nonoverlap+t_break_lead\} \{rot\})
-Vva1 va1 0 PULSE(0 \{vdd\} \{tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-* branch b: samples in phase A of odd periods, holds in phase B of even ones
-* (period 0's hold gives its .ic state, 0: not read)
-Vsb sb 0 PULSE(0 \{vdd\} \{tp\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vhb hb 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vvb0 vb vb1 PULSE(0 \{vdd\} \{tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
-Vvb1 vb1 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+* branch a: samples in phase A of period 0, holds in phase B of periods 1
+* (read) and 2 (mod 4)
+Vsa sa 0 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge\} \{t_edge\} \{t_edge\} \{7*t_phase+t_nonoverlap\} \{rot\})
+Vha1 ha ha2 PULSE(0 \{vdd\} \{tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vha2 ha2 0 PULSE(0 \{vdd\} \{2*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vva0 va va1 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_break_lead\} \{t_edge\} \{t_edge\} \{7*t_phase+t_nonoverlap+t_break_lead\} \{rot\})
+Vva1 va1 va2 PULSE(0 \{vdd\} \{tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vva2 va2 0 PULSE(0 \{vdd\} \{2*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+* branch b: samples in phase A of period 2, holds in phase B of periods 3
+* (read) and 0 (mod 4; period 0's hold gives its .ic state: not read)
+Vsb sb 0 PULSE(0 \{vdd\} \{2*tp\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vhb3 hb hb0 PULSE(0 \{vdd\} \{3*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vhb0 hb0 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
+Vvb2 vb vb3 PULSE(0 \{vdd\} \{2*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vvb3 vb3 vb0 PULSE(0 \{vdd\} \{3*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vvb0 vb0 0 PULSE(0 \{vdd\} \{t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 * complements: vdd - x, edges aligned
 Eazb azb 0 vdd az 1
 Esab sab 0 vdd sa 1
@@ -99,13 +105,13 @@ Ehab hab 0 vdd ha 1
 Esbb sbb 0 vdd sb 1
 Evbb vbb 0 vdd vb 1
 Ehbb hbb 0 vdd hb 1
-* the input, x[j] = vfs sin(2 pi lin_k j / lin_n) held in period j, the step
-* t_nonoverlap before the period over t_edge (the tran bench's PWL timing),
-* written as one expression so that lin_n comes from spec alone: jx(t) is
-* the period whose sample is held (or being ramped to) at t
+* the input, x[j] = vfs sin(2 pi lin_k j / lin_n) held in periods 2j and
+* 2j+1, the step t_nonoverlap before period 2j over t_edge (the tran bench's
+* PWL timing), written as one expression so that lin_n comes from spec
+* alone: jx(t) is the sample held (or being ramped to) at t
 .func xs(j) \{vfs*sin(2*pi*lin_k*j/lin_n)\}
-.func jx(t) \{floor((t+t_nonoverlap)/tp)\}
-Bxd xd 0 V = xs(jx(time)-1) + (xs(jx(time)) - xs(jx(time)-1)) * min((time+t_nonoverlap-jx(time)*tp)/t_edge, 1)
+.func jx(t) \{floor((t+t_nonoverlap)/(2*tp))\}
+Bxd xd 0 V = xs(jx(time)-1) + (xs(jx(time)) - xs(jx(time)-1)) * min((time+t_nonoverlap-jx(time)*2*tp)/t_edge, 1)
 Einp inp vcm xd 0 0.5
 Einn inn vcm xd 0 -0.5
 * the next stage's load (design c_l), a MiM per side
@@ -116,13 +122,16 @@ XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 .ic v(x1.lpb)=\{vcm\} v(x1.rpb)=\{vcm\} v(x1.lnb)=\{vcm\} v(x1.rnb)=\{vcm\}
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv CACE\{n_vcmfb\} vf 1e9
-.option noopiter gminsteps=0
+* KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
+* first steps at some corners (timestep too small at the OTA's tail,
+* docs/FINDINGS.md F14); KLU runs them, ~30% faster
+.option noopiter gminsteps=0 klu
 .control
 set num_threads=1
 set numdgt=12
-* outputs of periods 1..lin_n (x[m-1] in period m); the run ends 1 ns after
-* the last read (FINDINGS F6)
-let t_run = CACE\{lin_n\} * 2 * CACE\{t_phase\} + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\} + 1n
+* outputs of periods 1, 3, .., 2 lin_n - 1 (x[m-1] in period 2m-1); the run
+* ends 1 ns after the last read (FINDINGS F6)
+let t_run = (2 * CACE\{lin_n\} - 1) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\} + 1n
 * steps of at most 100 ps (the tran bench takes 50 ps for its ppm gain
 * figures). 25/50/100 ps at the worst CI corner (ss 125 C 3.0 V): THD
 * -83.75/-83.92/-83.92 dB, INL 91/87/88 uV; at tt 27 C, near the numerical
@@ -135,24 +144,22 @@ let n = CACE\{lin_n\}
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 * each held output read t_bp before its hold switches open, and the input
-* its branch sampled (mid phase A of the period before)
+* its branch sampled (mid phase A of its sampling period, two periods before)
 let y = vector(n)
 let x = vector(n)
 let m = 1
 while m <= n
-  let t_rd = m * tp + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\}
-  let t_x = (m - 1) * tp + CACE\{t_phase\} / 2
+  let t_rd = (2 * m - 1) * tp + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\}
+  let t_x = (2 * m - 2) * tp + CACE\{t_phase\} / 2
   meas tran vr find vod at=$&t_rd
   meas tran vx find vid at=$&t_x
   let y[m - 1] = vr
   let x[m - 1] = vx
   let m = m + 1
 end
-* the sine passes each level twice (rising and falling; the ends once): the
-* two outputs differ by a linear share (~2e-4) of the next sample, which
-* the other branch takes while this one floats (a phase in the DFT, not
-* a bend). A level's output is the mean of its outputs; memory = the
-* largest distance of an output from it
+* the sine passes each level twice (rising and falling; the ends once): a
+* level's output is the mean of its outputs; memory = the largest distance
+* of an output from it (what of the neighbouring samples reaches it)
 let yl = vector(n)
 let mem = 0
 let m = 0

@@ -139,7 +139,10 @@ XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv CACE\{n_vcmfb\} vf 1e9
 * operating point by source stepping (as the ota benches)
-.option noopiter gminsteps=0
+* KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
+* first steps at some corners (timestep too small at the OTA's tail,
+* docs/FINDINGS.md F14); KLU runs them, ~30% faster
+.option noopiter gminsteps=0 klu
 .control
 set num_threads=1
 set numdgt=12

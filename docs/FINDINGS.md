@@ -140,3 +140,44 @@ workaround and its entry here leave together.
   with `.ic` (held there during the operating point, released at t = 0); the
   inductors stay where no switch acts on the node (the CMFB servo of vcmfb).
 - **Gone when.** Not tested: `.ic` is right either way.
+
+## F12. ngspice 45: `.noise` refuses KLU, and Sparse 1.3 is slow and jumpy on the adb transient
+
+- **Seen.** With `.option klu` a `noise` analysis stops ("Noise simulation
+  is not (yet) supported with 'option KLU'"). With the default Sparse 1.3
+  the adb's kT/C transient (`cace/templates/adb/noise.sch`) took ~4 ms a
+  time step, 15x KLU's, and its held outputs jumped by ~50 uV at some
+  breakpoints (repeated time points with different values), where KLU's
+  stayed on the settled value.
+- **Workaround.** The deck keeps Sparse for its `.noise`/`.ac` runs and says
+  `option klu` after `reset` (which restores the deck's options), just
+  before the transient.
+- **Gone when.** Not tested: the split is right either way.
+
+## F13. ngspice names per-device noise vectors two ways
+
+- **Seen.** With a points-per-summary argument, `noise` keeps each noise
+  source's contribution; a device inside a subcircuit is
+  `onoise_total.m.x1.xsipa.msky130_fd_pr__nfet_g5v0d10v5`, a top-level
+  resistor `onoise_total_rnsip` (underscore), and a name that does not
+  exist makes `let` fail without stopping the script.
+- **Workaround.** The adb noise bench names each vector it sums and writes
+  its data file only when every value it reports was made (`$?var`), so a
+  missing vector leaves the result empty (a failure), never shifted.
+- **Gone when.** Not tested.
+
+
+## F14. Sparse 1.3 stops the C-extracted delay block's transient at some corners
+
+- **Seen.** On the adb's pex netlist (`make cace-adb-pex`), the transient
+  benches stopped with "timestep too small ... trouble with node x1.tail"
+  (the OTA's pair source) at ff -40 C 3.6 V within 3 ps of the start, at ss
+  125 C 3.6 V at 1 ps, at ss 125 C 3.0 V at 1 us; on the schematic never.
+  Without the floating branch's `.ic`, without the CMFB servo, with a gmin
+  stepped operating point, or with `cshunt=1e-17` the same decks ran;
+  `method=gear`, `trtol=1`, `xmu`, `itl4` and tighter steps did not help at
+  every corner; looser `abstol`/`vntol` ran but moved the gain error by 30%.
+- **Workaround.** The adb benches solve with KLU (`.option klu`): all four
+  decks ran, ~30% faster than Sparse, the gain error within the solvers'
+  scatter of each other (+-50 ppm of its -500 .. -650 ppm).
+- **Gone when.** Not tested: KLU is right either way.
