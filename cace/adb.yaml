@@ -245,7 +245,7 @@ parameters:
   linearity:
     display: Linearity of the held value, a held sine through one cell
     description: >
-      A held differential sine x[j] = vfs sin(2 pi lin_k j / lin_n) (2 Vpp differential at vfs 1 V), one sample every two input periods, through the linearity rotation of spec/adb.yaml (sample j in phase A of period 2j, branch a for even j and b for odd j, held in phase B of the next period after the OTA's reset with nothing sampled; az in every phase A), so that every output is held as tap 1 of the real plan is. Each output read t_bp before its hold switches open, against the input its branch sampled. The sine passes each level twice: a level's output is the mean of its outputs (memory = the largest distance of an output from its level's mean: what of the neighbouring samples reaches it); INL = largest distance of the level outputs from their least-squares line over the input; gain = the line's slope; THD = harmonics 2-5 over the fundamental from the DFT of the lin_n outputs (coherent, no window); HD2 and HD3 each. The held pairs go to a side file for the polynomial cross-check (tests/adb_checks.py).
+      A held differential sine x[j] = vfs sin(2 pi lin_k j / lin_n) (2 Vpp differential at vfs 1 V), one sample every two input periods, through the linearity rotation of spec/adb.yaml (sample j in phase A of period 2j + 4 after two warm-up samples, branch a for even j and b for odd j, held in phase B of the next period after the OTA's reset with nothing sampled; az in every phase A), so that every output is held as tap 1 of the real plan is. Each output read t_bp before its hold switches open, against the input its branch sampled. The sine passes each level twice: a level's output is the mean of its outputs (memory = the largest distance of an output from its level's mean: what of the neighbouring samples reaches it); INL = largest distance of the level outputs from their least-squares line over the input; gain = the line's slope; THD = harmonics 2-5 over the fundamental from the DFT of the lin_n outputs (coherent, no window); HD2 and HD3 each. The held pairs go to a side file for the polynomial cross-check (tests/adb_checks.py).
     spec:
       thd_dB:
         display: THD, harmonics 2-5

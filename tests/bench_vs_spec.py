@@ -418,25 +418,28 @@ def adb_clocks(text, tim, op, tag, pname):
     if pname == "linearity":
         n = int(op["lin_n"])
         t_end = ev(first.get("t_run", "0"), {})
-        want_end = read(2 * n - 1) + 1e-9
-        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns after the read of period 2 lin_n - 1 = {want_end:.6g} s")
-        # the output of period 2m-1 is x[m-1], sampled in phase A of period 2m-2
+        want_end = read(2 * n + 3) + 1e-9
+        check(close(t_end, want_end), f"{tag}: run ends {t_end:.6g} s; plan: 1 ns after the read of period 2 lin_n + 3 = {want_end:.6g} s")
+        # the output of period 2m+3 is x[m-1], sampled in phase A of period
+        # 2m+2 (samples -2 and -1 warm up, not read)
         loop = {"tp": T}
         ok_rd = ok_x = True
         for m in range(1, n + 1):
             loop["m"] = m
-            ok_rd &= close(ev(first.get("t_rd", "0"), loop), read(2 * m - 1))
+            ok_rd &= close(ev(first.get("t_rd", "0"), loop), read(2 * m + 3))
             tx = ev(first.get("t_x", "0"), loop)
-            ok_x &= (2 * m - 2) * T < tx < (2 * m - 2) * T + tph - tn - te
-        check(ok_rd, f"{tag}: the outputs of periods 1, 3, .., {2 * n - 1} are read t_bp before the hold switches open")
+            ok_x &= (2 * m + 2) * T < tx < (2 * m + 2) * T + tph - tn - te
+        check(ok_rd, f"{tag}: the outputs of periods 5, 7, .., {2 * n + 3} are read t_bp before the hold switches open")
         check(ok_x, f"{tag}: each output is held against the input of its sampling period, two before, in its phase A")
-        # the input: x[j] held in periods 2j and 2j+1, the step t_nonoverlap before period 2j
+        # the input: x[j] held in periods 2j+4 and 2j+5, the step t_nonoverlap
+        # before period 2j+4; x[-2], x[-1] (the sine's last two) before
         xs, ok_seq, bins = lin_sequence(op)
         check(ok_seq, f"{tag}: spec lin_n {n}, lin_k {op['lin_k']}: coprime, lin_n a multiple of 4, harmonics 1-5 in bins {bins}, each its own, none at 0 or lin_n/2")
-        steps = [(2 * j * T - tn, 2 * j * T - tn + te) for j in range(1, n + 1)]
+        xw = [xs[n - 2], xs[n - 1]] + xs          # x[-2], x[-1], x[0], .. x[n]
+        steps = [(2 * k * T - tn, 2 * k * T - tn + te) for k in range(1, n + 3)]
         tt = np.union1d(np.arange(0, t_end, 0.125e-9), [p for ab in steps for p in ab])
         xt = np.interp(tt, [0.0] + [p for a, b in steps for p in (a, b)],
-                       [xs[0]] + [x for j in range(1, n + 1) for x in (xs[j - 1], xs[j])])
+                       [xw[0]] + [x for k in range(1, n + 3) for x in (xw[k - 1], xw[k])])
         fns = {"ns": ns, "funcs": deck_funcs(text, ns)}
         try:
             vin = [wave(p, tt, src, {}, fns=fns) for p in ("inp", "inn")]

@@ -19,7 +19,7 @@
 #              own li rings abut (pitch = ring width - tap) and the outer
 #              ring's metal1 runs round the row; every terminal leaves on a
 #              via stack, so nothing crosses the ring on metal1. P half left
-#              (SIPa SOPa SVPa SAZP SNP SVPb SOPb SIPb), N half its mirror image
+#              (SVPa SAZP SOPa SIPa SIPb SOPb SNP SVPb), N half its mirror image
 #   clock bus  clkbus on metal3 along the bottom edge under the switches and
 #              the channel, shield lines between; it ends short of the OTA,
 #              which stands on the bottom edge beside it (the bus under the
@@ -39,16 +39,20 @@ proc norgen::adb_defaults {} {
     return {sch {} grid {4 2}}
 }
 
-# the switches of one side: name -> {a b g}; the dummies' gate is g's
-# complement, vss for the autozero switches' neutralisers SNP/SNN (never on:
-# the autozero switch's own output-to-virtual-ground coupling, mirrored from
-# the opposite output, xschem/adb.sch)
+# the switches: name -> {a b g}, a drawn on the left (P half; the N half
+# mirrored); the dummies' gate is g's complement, vss for the autozero
+# switches' neutralisers SNP/SNN (never on: the autozero switch's own
+# output-to-virtual-ground coupling, mirrored from the opposite output,
+# xschem/adb.sch). The terminals face each other along the row so that no
+# top plate or virtual ground neighbours an output or an input, and no top
+# plate the other branch's plates: rp_a|x x|out out|lp_a lp_a|in in|lp_b
+# lp_b|out out|outn x|x rp_b (the centre rp_b|rn_b: one branch)
 proc norgen::adb_switches {} {
     return {
-        SIPa {inp lpa sa}  SOPa {lpa outp ha} SVPa {rpa xn va} SAZP {outp xn az}
-        SNP {outn xn vss}  SVPb {rpb xn vb}   SOPb {lpb outp hb} SIPb {inp lpb sb}
-        SINa {inn lna sa}  SONa {lna outn ha} SVNa {rna xp va} SAZN {outn xp az}
-        SNN {outp xp vss}  SVNb {rnb xp vb}   SONb {lnb outn hb} SINb {inn lnb sb}
+        SVPa {rpa xn va}   SAZP {xn outp az}  SOPa {outp lpa ha} SIPa {lpa inp sa}
+        SIPb {inp lpb sb}  SOPb {lpb outp hb} SNP {outn xn vss}  SVPb {xn rpb vb}
+        SVNa {rna xp va}   SAZN {xp outn az}  SONa {outn lna ha} SINa {lna inn sa}
+        SINb {inn lnb sb}  SONb {lnb outn hb} SNN {outp xp vss}  SVNb {xp rnb vb}
     }
 }
 
@@ -240,8 +244,8 @@ proc norgen::adb_draw {params} {
     }
 
     # switches: slot j, P half in N orientation, N half mirrored (FN)
-    # each autozero switch beside its neutraliser, the N half the mirror image
-    set order {SIPa SOPa SVPa SAZP SNP SVPb SOPb SIPb SINb SONb SVNb SNN SAZN SVNa SONa SINa}
+    # the N half the mirror image of the P half (adb_switches says why)
+    set order {SVPa SAZP SOPa SIPa SIPb SOPb SNP SVPb SVNb SNN SONb SINb SINa SONa SAZN SVNa}
     set clk_y [dict create]
     set i 0
     foreach c $clocks { dict set clk_y $c [expr {$cbdy + $i * [rule adb_clk_pitch]}]; incr i }

@@ -105,21 +105,36 @@ Ehab hab 0 vdd ha 1
 Esbb sbb 0 vdd sb 1
 Evbb vbb 0 vdd vb 1
 Ehbb hbb 0 vdd hb 1
-* the input, x[j] = vfs sin(2 pi lin_k j / lin_n) held in periods 2j and
-* 2j+1, the step t_nonoverlap before period 2j over t_edge (the tran bench's
-* PWL timing), written as one expression so that lin_n comes from spec
-* alone: jx(t) is the sample held (or being ramped to) at t
+* the input, x[j] = vfs sin(2 pi lin_k j / lin_n) held in periods 2j+4 and
+* 2j+5, the step t_nonoverlap before period 2j+4 over t_edge (the tran
+* bench's PWL timing), written as one expression so that lin_n comes from
+* spec alone: jx(t) is the sample held (or being ramped to) at t. Samples
+* -2 and -1 (the sine's last two, one rotation) warm the circuit up from
+* its operating point and are not read (the first held output at ff -40 C
+* was 8 mV off)
 .func xs(j) \{vfs*sin(2*pi*lin_k*j/lin_n)\}
-.func jx(t) \{floor((t+t_nonoverlap)/(2*tp))\}
-Bxd xd 0 V = xs(jx(time)-1) + (xs(jx(time)) - xs(jx(time)-1)) * min((time+t_nonoverlap-jx(time)*2*tp)/t_edge, 1)
+.func jx(t) \{floor((t+t_nonoverlap)/(2*tp))-2\}
+Bxd xd 0 V = xs(jx(time)-1) + (xs(jx(time)) - xs(jx(time)-1)) * min((time+t_nonoverlap-(jx(time)+2)*2*tp)/t_edge, 1)
 Einp inp vcm xd 0 0.5
 Einn inn vcm xd 0 -0.5
 * the next stage's load (design c_l), a MiM per side
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
-* DC definition, bench only: branch b floats at t = 0 (plates at vcm); the
+* DC definition, bench only: branch b floats at t = 0 (below); the
 * SC CMFB's steady-state charge through a servo behind 1 GH (open above ~10 Hz)
-.ic v(x1.lpb)=\{vcm\} v(x1.rpb)=\{vcm\} v(x1.lnb)=\{vcm\} v(x1.rnb)=\{vcm\}
+* the idle branch b: bottom plates at vcm (.ic), top plates at the virtual
+* grounds' level, where a hold leaves them, through bench switches that
+* open 1 ps into the run (at vcm, 0.07-0.15 V off, the top plates' coupling
+* to branch a moved a's charge between its sampling and its hold: 0.3 mV
+* of output offset on the C-extracted block)
+.ic v(x1.lpb)=\{vcm\} v(x1.lnb)=\{vcm\}
+Vbic bic 0 PULSE(1 0 0 1p 1p 1 2)
+Sbicp x1.rpb x1.xn bic 0 swic
+Sbicn x1.rnb x1.xp bic 0 swic
+.model swic sw vt=0.5 vh=0 ron=1k roff=1e15
+* the operating point near the intended one (at one mismatch sample of the
+* C-extracted block source stepping found the OTA's inputs at 2.07 V)
+.nodeset v(x1.xp)=\{vcm\} v(x1.xn)=\{vcm\} v(outp)=\{vcm\} v(outn)=\{vcm\}
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv CACE\{n_vcmfb\} vf 1e9
 * KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
@@ -129,9 +144,9 @@ Lsv CACE\{n_vcmfb\} vf 1e9
 .control
 set num_threads=1
 set numdgt=12
-* outputs of periods 1, 3, .., 2 lin_n - 1 (x[m-1] in period 2m-1); the run
+* outputs of periods 5, 7, .., 2 lin_n + 3 (x[m-1] in period 2m+3); the run
 * ends 1 ns after the last read (FINDINGS F6)
-let t_run = (2 * CACE\{lin_n\} - 1) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\} + 1n
+let t_run = (2 * CACE\{lin_n\} + 3) * 2 * CACE\{t_phase\} + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\} + 1n
 * steps of at most 100 ps (the tran bench takes 50 ps for its ppm gain
 * figures). 25/50/100 ps at the worst CI corner (ss 125 C 3.0 V): THD
 * -83.75/-83.92/-83.92 dB, INL 91/87/88 uV; at tt 27 C, near the numerical
@@ -149,8 +164,8 @@ let y = vector(n)
 let x = vector(n)
 let m = 1
 while m <= n
-  let t_rd = (2 * m - 1) * tp + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\}
-  let t_x = (2 * m - 2) * tp + CACE\{t_phase\} / 2
+  let t_rd = (2 * m + 3) * tp + CACE\{t_phase\} + CACE\{t_edge\} + CACE\{t_window\}
+  let t_x = (2 * m + 2) * tp + CACE\{t_phase\} / 2
   meas tran vr find vod at=$&t_rd
   meas tran vx find vid at=$&t_x
   let y[m - 1] = vr

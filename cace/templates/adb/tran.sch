@@ -131,11 +131,23 @@ Vinn inn 0 PWL(0 \{vcm-x0/2\} \{1*tp+ts\} \{vcm-x0/2\} \{1*tp+te\} \{vcm-x1/2\} 
 * the next stage's load (design c_l), a MiM per side
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
-* DC definition, bench only: branch b floats at t = 0; its plates start at
-* vcm (no charge: it holds 0 in phase B of period 0, an output not judged).
+* DC definition, bench only: branch b floats at t = 0 (below) holding no
+* charge (it holds ~0 in phase B of period 0, an output not judged).
 * The SC CMFB's steady-state charge: a servo through 1 GH sets vcmfb so
 * that the output CM is vcm at the operating point (open above ~10 Hz)
-.ic v(x1.lpb)=\{vcm\} v(x1.rpb)=\{vcm\} v(x1.lnb)=\{vcm\} v(x1.rnb)=\{vcm\}
+* the idle branch b: bottom plates at vcm (.ic), top plates at the virtual
+* grounds' level, where a hold leaves them, through bench switches that
+* open 1 ps into the run (at vcm, 0.07-0.15 V off, the top plates' coupling
+* to branch a moved a's charge between its sampling and its hold: 0.3 mV
+* of output offset on the C-extracted block)
+.ic v(x1.lpb)=\{vcm\} v(x1.lnb)=\{vcm\}
+Vbic bic 0 PULSE(1 0 0 1p 1p 1 2)
+Sbicp x1.rpb x1.xn bic 0 swic
+Sbicn x1.rnb x1.xp bic 0 swic
+.model swic sw vt=0.5 vh=0 ron=1k roff=1e15
+* the operating point near the intended one (at one mismatch sample of the
+* C-extracted block source stepping found the OTA's inputs at 2.07 V)
+.nodeset v(x1.xp)=\{vcm\} v(x1.xn)=\{vcm\} v(outp)=\{vcm\} v(outn)=\{vcm\}
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv CACE\{n_vcmfb\} vf 1e9
 * operating point by source stepping (as the ota benches)
