@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""The side-by-side table of docs/ota.md (scripts/doc/ota.py) against the
-exported results, recomputed here straight from the JSON.
+"""The side-by-side table of a block's generated datasheet (docs/<block>.md,
+scripts/doc/<block>.py through scripts/doc/sheet.py) against the exported
+results, recomputed here straight from the JSON.
 
-usage: tests/ota_doc_check.py BUILD
+usage: tests/ota_doc_check.py BUILD [BLOCK]   (BLOCK: ota when not given)
 
 For every spec row and every netlist source (schematic, pex, rcx):
   - the source the row runs on (spec `sources`, or the row's `also`) has a
@@ -34,16 +35,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("schematic", "pex", "rcx")
 
 
-def load_ota():
-    sp = importlib.util.spec_from_file_location("ota_doc", os.path.join(ROOT, "scripts", "doc", "ota.py"))
+def load_sheet(block):
+    """the shared datasheet module, as the block's script imports it (the
+    script loaded too: it must import, and table through the shared code)"""
+    sp = importlib.util.spec_from_file_location(f"{block}_doc", os.path.join(ROOT, "scripts", "doc", f"{block}.py"))
     m = importlib.util.module_from_spec(sp)
     sp.loader.exec_module(m)
-    return m
+    sheet = sys.modules["sheet"]
+    if m.side_by_side is not sheet.side_by_side:
+        sys.exit(f"scripts/doc/{block}.py tables with its own side_by_side, not scripts/doc/sheet.py's")
+    return sheet
 
 
-def raw_results(build, src):
-    """{id: entry} read here, not through ota.py; None when no file"""
-    f = os.path.join(build, "results", f"ota.{src}.json")
+def raw_results(build, block, src):
+    """{id: entry} read here, not through the datasheet's reader; None when no file"""
+    f = os.path.join(build, "results", f"{block}.{src}.json")
     if not os.path.isfile(f):
         return None
     return {f"{e['param']}.{e['result']}": e for e in json.load(open(f))}
@@ -167,8 +173,9 @@ def main():
         print(__doc__)
         return 2
     build = sys.argv[1]
-    ota = load_ota()
-    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ota.yaml")))
+    block = sys.argv[2] if len(sys.argv) > 2 else "ota"
+    doc = load_sheet(block)
+    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", f"{block}.yaml")))
     fails = []
 
     def expect_clean(name, sp, raw, sbs):
@@ -186,33 +193,33 @@ def main():
         if not hit:
             fails.append("planted " + name)
 
-    # 1. BUILD's results, through ota.py's own reader, against the JSON read here
-    raw = {s: raw_results(build, s) for s in SOURCES}
-    res = {s: ota.load_results(build, s) for s in SOURCES}
-    sbs = ota.side_by_side(spec, res)
+    # 1. BUILD's results, through the datasheet's own reader, against the JSON read here
+    raw = {s: raw_results(build, block, s) for s in SOURCES}
+    res = {s: doc.load_results(build, block, s) for s in SOURCES}
+    sbs = doc.side_by_side(spec, res)
     print("results: " + ", ".join(f"{s} {'not there' if raw[s] is None else str(len(raw[s])) + ' results'}" for s in SOURCES))
     n = {st: sum(1 for rec in sbs for s in SOURCES if rec["src"][s]["status"] == st) for st in ("ok", "not run", "n/a")}
     print(f"rows {len(sbs)}; source cells ok {n['ok']}, not run {n['not run']}, n/a {n['n/a']}")
     expect_clean("BUILD results", spec, raw, sbs)
-    md = "\n".join(ota.side_by_side_md(sbs, build, res))
+    md = "\n".join(doc.side_by_side_md(sbs, build, block, res))
     missing = [r["id"] for r in spec["rows"] if f"| {r['id']} |" not in md]
     print(f"{'ok  ' if not missing else 'FAIL'} every row in the markdown table" + (f": missing {missing}" if missing else ""))
     if missing:
         fails.append("markdown rows")
-    summ = ota.shift_summary(sbs)
+    summ = doc.shift_summary(sbs)
     bad = [k for k, v in summ.items() if set(v) != set(SOURCES)]
     if set(summ) != {r["id"] for r in spec["rows"]} or bad:
         fails.append("summary shape")
         print(f"FAIL summary: rows {sorted(summ)} / wrong source keys {bad}")
     else:
-        print("ok   summary (ota_shift.json): every row, schematic / pex / rcx each")
-    written_json = os.path.join(build, "docs", "ota_shift.json")
+        print(f"ok   summary ({block}_shift.json): every row, schematic / pex / rcx each")
+    written_json = os.path.join(build, "docs", f"{block}_shift.json")
     if os.path.isfile(written_json) and json.load(open(written_json)) != json.loads(json.dumps(summ)):
-        print(f"note {written_json} is older than the results (run scripts/doc/ota.py {build})")
+        print(f"note {written_json} is older than the results (run scripts/doc/{block}.py {build})")
 
     # 2. written results: right answers, then each planted mistake caught
     wspec, wraw = written()
-    wsbs = ota.side_by_side(wspec, copy.deepcopy(wraw))
+    wsbs = doc.side_by_side(wspec, copy.deepcopy(wraw))
     expect_clean("written results", wspec, wraw, wsbs)
     want = {("a.gain", "rcx"): 66.0, ("a.settle", "pex"): 90.0, ("a.ratio", "schematic"): 18.0, ("a.cm", "pex"): None}
     for (rid, s), v in want.items():
@@ -227,24 +234,24 @@ def main():
     if not ok:
         fails.append("written shift")
 
-    real_worst = ota.worst_run
-    real_shift = ota.shift
+    real_worst = doc.worst_run
+    real_shift = doc.shift
 
     def min_always(row, entry):  # the minimum whatever the limit
         v = [(x, i) for i, x in enumerate((entry or {}).get("values") or []) if x is not None]
         if not v:
             return None
         x, i = min(v)
-        return i, x, ota.margin(row, x)
+        return i, x, doc.margin(row, x)
     for name, sp, rw in (("written", wspec, wraw), ("BUILD", spec, raw)):
         res_ = copy.deepcopy(rw)
         spread = any(("max" in r) and e and len({x for x in e["values"] if x is not None}) > 1
                      for r in sp["rows"] for s in SOURCES if runs_on(sp, r, s) for e in [(rw.get(s) or {}).get(r["id"])])
         try:
-            ota.worst_run = min_always
-            s1 = ota.side_by_side(sp, res_)
+            doc.worst_run = min_always
+            s1 = doc.side_by_side(sp, res_)
         finally:
-            ota.worst_run = real_worst
+            doc.worst_run = real_worst
         if spread:
             expect_caught(f"min reported for a max limit ({name})", sp, rw, s1, ["worst"])
         else:
@@ -254,34 +261,34 @@ def main():
                    for r in sp["rows"])
         if rw.get("schematic") is not None and rw.get("pex") is not None and both:
             swapped = dict(copy.deepcopy(rw), schematic=rw["pex"], pex=rw["schematic"])
-            expect_caught(f"schematic and pex swapped ({name})", sp, rw, ota.side_by_side(sp, swapped), ["worst", "status"])
-            expect_caught(f"shift sign of swapped sources ({name})", sp, rw, ota.side_by_side(sp, swapped), ["shift"])
+            expect_caught(f"schematic and pex swapped ({name})", sp, rw, doc.side_by_side(sp, swapped), ["worst", "status"])
+            expect_caught(f"shift sign of swapped sources ({name})", sp, rw, doc.side_by_side(sp, swapped), ["shift"])
             try:
-                ota.shift = lambda base, other: real_shift(other, base)  # schematic - extracted
-                s2 = ota.side_by_side(sp, copy.deepcopy(rw))
+                doc.shift = lambda base, other: real_shift(other, base)  # schematic - extracted
+                s2 = doc.side_by_side(sp, copy.deepcopy(rw))
             finally:
-                ota.shift = real_shift
+                doc.shift = real_shift
             expect_caught(f"shift taken schematic - extracted ({name})", sp, rw, s2, ["shift"])
         else:
             print(f"skip planted swaps ({name}): pex not run or no row differs")
     # a range whose max side is nearer, reported by its min
     try:
-        ota.worst_run = min_always
-        s3 = ota.side_by_side({"sources": ["schematic"], "rows": [wspec["rows"][2]]}, wraw)
+        doc.worst_run = min_always
+        s3 = doc.side_by_side({"sources": ["schematic"], "rows": [wspec["rows"][2]]}, wraw)
     finally:
-        ota.worst_run = real_worst
+        doc.worst_run = real_worst
     expect_caught("range reported by its lower side", {"sources": ["schematic"], "rows": [wspec["rows"][2]]}, wraw, s3, ["worst"])
 
     # 3. missing sources and empty results: not run, no crash, no row dropped
     with tempfile.TemporaryDirectory() as tmp:
         os.makedirs(os.path.join(tmp, "results"))
         json.dump([dict(e, values=[None, None]) for e in wraw["schematic"].values()],
-                  open(os.path.join(tmp, "results", "ota.schematic.json"), "w"))
-        open(os.path.join(tmp, "results", "ota.pex.json"), "w").write("[{broken")
+                  open(os.path.join(tmp, "results", f"{block}.schematic.json"), "w"))
+        open(os.path.join(tmp, "results", f"{block}.pex.json"), "w").write("[{broken")
         try:
-            r4 = {s: ota.load_results(tmp, s) for s in SOURCES}
-            s4 = ota.side_by_side(wspec, r4)
-            md = "\n".join(ota.side_by_side_md(s4, tmp, r4))
+            r4 = {s: doc.load_results(tmp, block, s) for s in SOURCES}
+            s4 = doc.side_by_side(wspec, r4)
+            md = "\n".join(doc.side_by_side_md(s4, tmp, block, r4))
             st = {(rec["id"], s): rec["src"][s]["status"] for rec in s4 for s in SOURCES}
             ok = (len(s4) == len(wspec["rows"]) and all(f"| {r['id']} |" in md for r in wspec["rows"])
                   and all(v == ("n/a" if not runs_on(wspec, r, s) else "not run")
@@ -294,7 +301,7 @@ def main():
         if not ok:
             fails.append("missing sources")
 
-    print(f"ota_doc_check: {'PASS' if not fails else 'FAIL: ' + ', '.join(fails)}")
+    print(f"ota_doc_check {block}: {'PASS' if not fails else 'FAIL: ' + ', '.join(fails)}")
     return 1 if fails else 0
 
 
