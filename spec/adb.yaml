@@ -17,8 +17,10 @@ rcx_params: [tran]
 # subcircuits (scripts/pex_named.*): the benches set the floating branch's
 # plates and the OTA's CMFB node by name
 pex_named: true
-# rcx: the supply nets' resistor meshes left out, their C kept (spec/ota.yaml)
-rcx_lumped: [vdd, vss]
+# rcx: the resistor meshes of the nets that carry DC only in the benches
+# left out, their C kept (spec/ota.yaml): the supplies, the clock bus's
+# dvdd shield (240 of the block's 1234 resistors) and iref (305)
+rcx_lumped: [vdd, vss, dvdd, iref]
 # nets inside the block that the benches name (the DC servo of the OTA's CMFB
 # node), per netlist source: the schematic keeps the OTA as instance x1 of
 # the block, the extracted netlists are flat (the layout labels the OTA's

@@ -162,6 +162,22 @@ def mim_cap(w, l, rc):
     return _MIM[(w, l, rc)]
 
 
+def per_corner(out, name, byid, rid, est, missing, compare):
+    """append compare(value, estimate, where) for every corner of result
+    `rid`, its estimate est[(dev, temp, vdd)]; a missing row or estimate is
+    a failed check"""
+    e = byid.get(rid)
+    if not e or not e["values"]:
+        out.append((False, f"{name}: no {rid} reported"))
+        return
+    for c, v in zip(e["conditions"], e["values"]):
+        k = key(c["pvt"], c["vdd"])
+        if k not in est:
+            out.append((False, f"{name}: {missing} at {c['pvt']} {c['vdd']} V"))
+            continue
+        out.append(compare(v, est[k], f"{c['pvt']} @ {c['vdd']} V"))
+
+
 def checks(res, ota, design, spec, lin=None):
     """list of (ok, text) for every check on the figures in `res`"""
     out = []
@@ -183,36 +199,21 @@ def checks(res, ota, design, spec, lin=None):
     for name, rid, ref, oref, lo, hi in (
             ("noaz", "offset_mc.offset_noaz_3sigma_mV", "ota vos 3 sigma", "offset_mc.vos_3sigma_mV", 0.8, 2.0),
             ("current", "tran.idd_uA", "ota op.idd", "op.idd", 0.97, 1.03)):
-        est = by_corner(ota, oref)
-        e = byid.get(rid)
-        if not e or not e["values"]:
-            out.append((False, f"{name}: no {rid} reported"))
-            continue
-        for c, v in zip(e["conditions"], e["values"]):
-            k = key(c["pvt"], c["vdd"])
-            if k not in est:
-                out.append((False, f"{name}: no {oref} of the ota at {c['pvt']} {c['vdd']} V"))
-                continue
-            out.append(within(name, v, est[k], lo, hi, f"{c['pvt']} @ {c['vdd']} V ({ref})"))
+        per_corner(out, name, byid, rid, by_corner(ota, oref), f"no {oref} of the ota",
+                   lambda v, x, where, name=name, lo=lo, hi=hi, ref=ref: within(name, v, x, lo, hi, f"{where} ({ref})"))
     # the linearity bench's DFT against the polynomial fit, harmonic
     # amplitudes compared (10^(dB/20)); the INL against the polynomial's own
     lin = lin or {}
     for name, rid, i, lo, hi in (("thd", "linearity.thd_dB", 0, 0.71, 1.41),
                                  ("hd3", "linearity.hd3_dB", 1, 0.71, 1.41),
                                  ("inl", "linearity.inl_uV", 2, 0.6, 1.6)):
-        e = byid.get(rid)
-        if not e or not e["values"]:
-            out.append((False, f"{name}: no {rid} reported"))
-            continue
-        for c, v in zip(e["conditions"], e["values"]):
-            k = key(c["pvt"], c["vdd"])
-            if k not in lin:
-                out.append((False, f"{name}: no held pairs of the linearity bench at {c['pvt']} {c['vdd']} V"))
-            elif name == "inl":
-                out.append(within(name, v, lin[k][2] * 1e6, lo, hi, f"{c['pvt']} @ {c['vdd']} V (quintic fit's INL, uV)"))
-            else:
-                out.append(within(name, 10 ** (v / 20), 10 ** (lin[k][i] / 20), lo, hi,
-                                  f"{c['pvt']} @ {c['vdd']} V (amplitude of {v:.2f} dB vs the quintic fit's {lin[k][i]:.2f} dB)"))
+        if name == "inl":
+            cmp = lambda v, x, where: within("inl", v, x[2] * 1e6, 0.6, 1.6, f"{where} (quintic fit's INL, uV)")
+        else:
+            cmp = lambda v, x, where, name=name, i=i, lo=lo, hi=hi: within(
+                name, 10 ** (v / 20), 10 ** (x[i] / 20), lo, hi,
+                f"{where} (amplitude of {v:.2f} dB vs the quintic fit's {x[i]:.2f} dB)")
+        per_corner(out, name, byid, rid, lin, "no held pairs of the linearity bench", cmp)
     # output noise vs equipartition + the ota's hold noise
     est = noise_estimates(res, ota, design)
     if not est:

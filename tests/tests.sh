@@ -85,6 +85,8 @@ run_test ota_checks_pex             $K $PY tests/ota_checks.py "$BUILD" pex
 # the datasheet's schematic / pex / rcx side by side: each worst recomputed from the
 # results, the shift's sign, planted min-for-max and swapped-source cases caught
 run_test ota_doc_check              $PY tests/ota_doc_check.py "$BUILD"
+# ... and the delay block's datasheet the same way
+run_test adb_doc_check              $PY tests/ota_doc_check.py "$BUILD" adb
 # the OTA benches' Tian loop-gain probe against a loop of known gain (both modes)
 run_test tian_probe                 $K python3 tests/tian_probe.py
 # the delay block's schematic sizes (hold capacitors, switches and their dummies) = the design file

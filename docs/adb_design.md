@@ -1,4 +1,4 @@
-# adb: design notes (issue 12, schematic)
+# adb: design notes (issue 12)
 
 The autozeroed mismatch-free delay block (ADB) of the filter's delay line
 (docs/hand_analysis.md sections 2 and 6-8; design file `spec/interp_l2_design.yaml`).
@@ -11,11 +11,12 @@ the design file by `tests/adb_vs_design.py`.
 |---|---|
 | AZ mismatch-free delay (Fig. 4-3(c)): the hold capacitor samples the input with its other plate on the OTA's virtual ground while the OTA is reset, and is flipped around the OTA to hold | the same charge on the same capacitor in and out, so no capacitor ratio (line 1440); gain error -mu, offset suppressed to mu/(1+mu)^2 (Table 4-1 row (c), line 1478) |
 | two rotating hold branches a and b per side | AZ gives no output in the sampling phase, so a delay of more than half a period needs parallel branches rotated (line 1501); the filter's ADB holds each sample for five periods while the other branch takes the next (hand analysis section 2) |
-| break switches SV on the virtual-ground plate, open while a branch floats | Fig. 6-4's sw1/sw2, "mandatory for breaking the resistive paths during the charge-holding phase" (line 1985) |
+| break switches SV on the virtual-ground plate, open while a branch floats | Fig. 6-4's sw1/sw2, which the book requires to break the resistive paths while a branch holds its charge (line 1985) |
 | bottom-plate sampling: the autozero switch opens 1 ns before the sampling switches | signal-dependent charge injection kept off the floating node (lines 1793, 2023, 2097); design `timing.t_bottom_plate_delay` |
 | nMOS switches 3/0.5 with two 1.5/0.5 dummies on the complementary clock | the brief's nMOS switches with half-size dummies; the CM of every switched node is 0.5-1.5 V, where the nMOS meets the 16 MHz RC bandwidth at the worst corner (hand analysis section 5, design `headroom.switch`) |
 | hold capacitor 4 x 11 x 11 um MiM per branch and side (995 fF) | set by noise against slew and feedback factor (hand analysis section 7; the book's compromise, line 1987) |
 | hold-capacitor top plate (capm) on the virtual ground, bottom plate (metal3) on the switched input/output side | the smaller top-plate parasitic on the high-impedance node, the bottom plate's on the driven one |
+| neutralisers SNP/SNN: a copy of each autozero switch (device and dummies, every gate on vss, never on) from the other side's output to its virtual ground | the autozero switch shorts its output to its virtual ground while a branch samples, so its own output-to-virtual-ground coupling (device, via stacks, stubs: ~1.2 fF in the layout) stands across the hold capacitor only while it holds: a gain error -Cc/C (-1200 ppm). The copy's equal coupling from the opposite output gives +Cc/C; extracted, the two sides' net coupling is 0.003 and -0.010 fF |
 
 Pins: `inp inn` (the held input), `outp outn`, `vdd iref vcm vss`, the clocks
 `az sa va ha sb vb hb` with their complements (`azb` ...), and the OTA's CMFB
@@ -23,14 +24,20 @@ phases `ph1 ph2`.
 
 ## Clock plan (input period 250 ns = phase A + phase B)
 
-- `az`: every phase A (the OTA resets), falling 1 ns before the others' A-phase edges.
+- `az`: phase A of the periods in which the OTA holds no branch (n = 0, 1 mod 5), falling 1 ns before the others' A-phase edges.
 - `sa` / `sb`: phase A of the branch's sampling period (once in ten periods per branch).
-- `va` / `vb`: the sampling phase and the five hold phases of the branch; low in between.
-- `ha` / `hb`: the five hold phases (phase B of the five periods after sampling).
+- `ha` / `hb`: from phase B of the period after sampling to the end of phase B three periods later, without a break (taps 1-4 on one connection), and phase B of the next sampling period (tap 5, re-held after the float while the other branch samples).
+- `va` / `vb`: the sampling phase and `ha`'s pulses, each falling 1 ns (`t_break_lead`) before them.
 - `ph1` / `ph2`: phases A / B for the OTA's SC CMFB.
 
 In phase B of period m the block outputs the sample its holding branch took in
 the last sampling period before m: the filter's taps 1 to 5 (hand analysis section 2).
+The first plan reset the OTA in every phase A and re-held the branch for every
+tap: each float and reconnection cost -300 .. -360 ppm of the sample (the
+bottom plate's uncompensated switch injection moves the floating top plate by
+tens of mV, and the top plate's side keeps part of it at reconnection), so
+taps 1-5 differed by ~1300 ppm and the gain error was -997 ppm. Held on, taps
+2-4 equal tap 1 within 27 ppm (schematic) and only tap 5 is re-held.
 
 ## Layout (magic/norgen/adb.tcl, cell `adb`)
 
@@ -39,7 +46,7 @@ from `xschem/adb.sch`: the generator refuses switches of unequal W/L, dummies
 that are not W/2, hold capacitors of unequal units, and a dummy-MiM count that
 differs from the schematic's `CD` (tests/cases/bad_params.txt).
 
-Floorplan, 169.3 x 249.0 um = 42 150 um2 (0.042 mm2), aspect 1.47:
+Floorplan, 177.2 x 249.0 um = 44 130 um2 (0.044 mm2), aspect 1.40:
 
 ```
  +--------------------------+-------+---------------------------+
@@ -47,8 +54,8 @@ Floorplan, 169.3 x 249.0 um = 42 150 um2 (0.042 mm2), aspect 1.47:
  | hold array a (4x2 + ring)| spines|   OTA (ota_draw, 98 x 249)|
  | hold array b             | (m3)  |   inputs xp/xn in on the  |
  | band: 14 metal2 tracks   |       |   left, outp/outn columns |
- | switch row (14, one ring)|       |   on the right edge       |
- | clock bus, 16 lines (m3) |       |                           |
+ | switch row (16, one ring)|       |   on the right edge       |
+ | clock bus, 17 lines (m3) |       |                           |
  +--------------------------+-------+---------------------------+
 ```
 
@@ -64,28 +71,41 @@ Floorplan, 169.3 x 249.0 um = 42 150 um2 (0.042 mm2), aspect 1.47:
   below it (mimratio alternates them, so the pair sees mirrored surroundings
   inside the array).
 - Spines: one metal3 line per net between the arrays, the OTA and the
-  switches (lpa lna lpb lnb rpa rna rpb rnb outp outn xp xn, P/N pairs side by
-  side). xp/xn: the OTA's inp/inn columns are stretched down into the window
-  where its outer left columns (vcm ph1 ph2 vss vdd) are absent and turn left
-  on metal3; outp/outn climb to metal4 on the OTA's output columns and cross
-  the OTA where it has no metal4 (its MOS groups).
-- Switch row: the 14 `nswitch`es in the symmetric order SIPa SOPa SVPa SAZP
-  SVPb SOPb SIPb | SINb SONb SVNb SAZN SVNa SONa SINa, the N half the mirror
-  image of the P half. Every terminal leaves on a via stack (a/b to metal3
-  stubs up to their tracks, g/gb to metal4 drops onto their clock lines), so
-  no metal1 crosses a ring and the switches' own li rings can abut.
+  switches, in the order outp outn lpb lnb lpa lna rpa rna xp xn rpb rnb: no
+  output beside a virtual ground or a top plate (a coupling the autozero
+  switch shorts while a branch samples and the hold puts across C: -Cc/C;
+  outn beside xp, 4.9 fF, was -2500 ppm of gain on the C-extracted block),
+  and the virtual grounds (quiet in every phase) between the two branches'
+  top plates (rna beside rpb, 11 fF, put 1-5 mV of the other branch's
+  sample into the output). xp/xn: the OTA's inp/inn columns are stretched
+  down into the window where its outer left columns (vcm ph1 ph2 vss vdd)
+  are absent and turn left on metal3; outp/outn climb to metal4 on the OTA's
+  output columns and cross the OTA where it has no metal4 (its MOS groups).
+- Band: metal2 tracks, bottom to top outp outn inp inn lpb lnb lpa lna rpa
+  rna xp xn rpb rnb: the outputs lowest, so an output's stub stops short and
+  no virtual-ground stub runs beside it up the band.
+- Switch row: the 16 `nswitch`es in the order SVPa SAZP SOPa SIPa SIPb SOPb
+  SNP SVPb | SVNb SNN SONb SINb SINa SONa SAZN SVNa, the N half the mirror
+  image of the P half, each drawn with the terminals that face its
+  neighbours' alike: rp_a|xn xn|out out|lp_a lp_a|in in|lp_b lp_b|out
+  out|outn xn|xn rp_b|rn_b (no top plate or virtual ground beside an output
+  or an input, no top plate beside the other branch's plates; rpa beside
+  SOPa's outp had put 0.36 fF between them). Every terminal leaves on a via
+  stack (a/b to metal3 stubs up to their tracks, g/gb to metal4 drops onto
+  their clock lines), so no metal1 crosses a ring and the switches' own li
+  rings can abut. The neutralisers' gates drop onto a vss line of the bus.
 - Clock bus: `clkbus` on metal3, `between 1` (a dvdd shield line between
   every two lines), over a metal1 sheet tied to dvdd; under the switches and
   the spines, ending short of the OTA (under the OTA it would add its 26 um to
-  the block's height). The OTA's ph1/ph2 columns reach their lines' end taps
-  on metal4.
+  the block's height). Its first line is vss (the neutralisers' gates); the
+  OTA's vss, ph1 and ph2 columns reach their lines' end taps on metal4.
 
 Rings (`layout_check.py` group_rings, 7 loops, every MOS gate inside one of
 its kind):
 
 | ring | net | holds |
 |---|---|---|
-| switch row, p+ (mv) with metal1 | vss | the 14 switches and their 28 dummies; the switches' own li rings abut into it (one tap polygon, a hole per switch), its metal1 runs round the row |
+| switch row, p+ (mv) with metal1 | vss | the 14 switches, the 2 neutralisers and their 32 dummies; the switches' own li rings abut into it (one tap polygon, a hole per switch), its metal1 runs round the row |
 | OTA tail mirror, n+ in n-well | vdd | M9, MB2, MB3, MB9 |
 | OTA input pair, n+ in n-well | vdd | M1/M2 common centroid, MDP dummies, MN1/MN2 |
 | OTA p cascodes, n+ in n-well | tail | M3/M4, MB7 |
@@ -98,23 +118,22 @@ on vss, and the schematic names them: `CD` (W=L=11, m=32, both plates on vss),
 as the OTA's schematic does for its arrays.
 
 Pins: the symbol's order (inp inn outp outn vdd iref vcm vss az azb sa sab va
-vab ha hab sb sbb vb vbb hb hbb ph1 ph2) and `dvdd` (the shield) last. The
-xschem netlist has no dvdd: netgen matches it uniquely and lists dvdd as a
-disconnected pin with no partner ("match uniquely with port errors" for that
-pin only; with dvdd appended to the reference's port list the match is clean).
+vab ha hab sb sbb vb vbb hb hbb ph1 ph2 dvdd); dvdd, the clock bus's shield,
+is a pin of the schematic too (no device on it), so LVS pairs it and the
+benches drive it from a source of its own.
 
 Sign-off: KLayout DRC 0; LVS against the generator's netlist and against the
 xschem netlist match; `layout_check.py` PASS (rings, clock shield coverage
-100% of every line with >= 0.67 um overhang, pin sides). Near misses fail: a
-switch 3.1 um wide instead of 3, a main gate on the wrong clock, CD m=31.
-Open: the top plates' spines are not of equal length on P and N: rpa runs
-165 um of metal3 from above array a down to the band, rna 86 um from below it;
-rpb 83 um, rnb under 20 um (the top buses alternate above and below each
-array). A floating plate's parasitic holds its charge and returns to the same
-virtual ground, so the difference enters only through the OTA's finite gain;
-its size (a few fF against 995 fF) wants the extracted figure in the next
-simulation round, and equal lengths (rn taken round the array's top) cost
-~80 um of metal3 per net.
+100% of every line with >= 0.67 um overhang, pin sides); planted: the shield
+erased under az (tests/cases/faults/layout_adb_shield_removed.fault) fails the
+check. Near misses fail the generator: a switch 3.1 um wide instead of 3, a
+main gate on the wrong clock, CD m=31.
+Left: the top plates' spines are not of equal length on P and N, and the
+outputs' coupling to the two sides' virtual grounds and top plates is equal
+in difference (the neutralisers) but not in sum (x_n 1.7 fF, x_p 2.1 fF; rpa
+0.28, rna 0.59): the output common mode's step between the OTA's reset and
+its hold (up to 0.15 V hot) turns that into ~0.1 mV of offset at some
+mismatch samples (the offset row, below).
 
 ## Benches (schematic, CI form; not yet in the block list)
 
