@@ -9,7 +9,13 @@ real piece, `sample_branch` (switches with dummies + common-centroid MiM hold
 capacitors in a guard ring). The filter's OTA, `ota` (telescopic, wide-swing
 bias, SC CMFB), is laid out from the primitives and characterised on its
 schematic and on its C- and R+C-extracted layout (`docs/ota.md`,
-`docs/ota_design.md`, `docs/primitives.md`).
+`docs/ota_design.md`, `docs/primitives.md`). The autozeroed mismatch-free
+delay block, `adb` (the OTA with two rotating hold branches per side, break
+switches, nMOS switches with half-size dummies, the autozero switches'
+neutralisers, a shielded clock bus), is signed off the same way: delay, gain,
+settling, current, offset with and without autozero, linearity and noise on
+the schematic, the C-extracted and (transient) the R+C-extracted layout
+(`docs/adb.md`, `docs/adb_design.md`).
 
 ## Two commands
 
@@ -30,9 +36,9 @@ Without a kit every kit test reports `nokit` and the run is not green.
 | path | what |
 |---|---|
 | `analysis/` | the Milestone 1 hand analysis (`make hand-analysis` -> `docs/hand_analysis.md`, `spec/interp_l2_design.yaml`) |
-| `magic/norgen/` | the primitive library (one Tcl namespace `norgen`, rule table in `rules.tcl`): `nswitch`, `guardring` (p+, n-well, double), `mimarray`, `mimratio`, `diffpair`, `mirror`, `mosgroup` (over the shared MOS group drawer `mosarray.tcl`), `clkbus`, and the block generators (`sample_branch`, `ota`); `docs/primitives.md` |
+| `magic/norgen/` | the primitive library (one Tcl namespace `norgen`, rule table in `rules.tcl`): `nswitch`, `guardring` (p+, n-well, double), `mimarray`, `mimratio`, `diffpair`, `mirror`, `mosgroup` (over the shared MOS group drawer `mosarray.tcl`), `clkbus`, and the block generators (`sample_branch`, `ota`, `adb`); `docs/primitives.md` |
 | `magic/gen_cell.tcl` | batch driver: writes `.mag`, `.gds` and the generator's own netlist |
-| `xschem/` | schematics and symbols of the blocks: `sample_branch`; `ota` (= `ota_core` + `ota_cmfb`) |
+| `xschem/` | schematics and symbols of the blocks: `sample_branch`; `ota` (= `ota_core` + `ota_cmfb`); `adb` (around `ota`) |
 | `cace/` | CACE datasheet `<block>.yaml` per block and its xschem bench templates `templates/<block>/` |
 | `spec/` | the one source of limits and corners: filter binding/stretch rows (`filter.yaml`), each block's rows and bench plans (`<block>.yaml`), shared corners (`corners.yaml`), the design file (`interp_l2_design.yaml`), layout-check descriptions |
 | `mk/blocks.mk` | the block list: adding a block is adding its files and its name there |
@@ -86,7 +92,9 @@ Every gate is tested on both sides of its limit:
   0.135 um and a metal1 line 0.135 um wide (DRC m1.2 / m1.1, rules 0.14 um); an
   opened and a shorted net, and a device W 1.17% off (LVS, netgen tolerates
   1%); a Cs and a switch cut by 4x and the kT/C noise sources at half power
-  (spec check);
+  (spec check); in the delay block the autozero switches left out (offset
+  row), a hold capacitor cut in half (noise row), its noise sources at half
+  power (transient/.noise ratio) and the shield erased under az (layout check);
 - gate cases just inside (`tests/cases/gates/`), each must pass: the same
   spacing and width at exactly 0.14 um, W 0.5% off.
 
