@@ -80,42 +80,54 @@ def expected(schem, block):
                 out[".".join(path)] = mult(t, ("m", "nf"))
         return out
 
-    parts = {}
+    parts, conn = {}, {}
     for t in subs[block][1]:
         model = [x for x in t[1:] if "=" not in x][-1].lower()
         if model in subs and model not in [p[0] for p in parts.values()]:
             parts[t[0].lower()] = (model, devices(model, []))
-    return subs[block][0], devices(block, []), parts
+            # the part's ports as the top names them (its instance's nets)
+            conn[model] = dict(zip([p.lower() for p in subs[model][0]], [n.lower() for n in t[1:1 + len(subs[model][0])]]))
+    return subs[block][0], devices(block, []), parts, conn
 
 
 def check_output(out, schem, block, tag):
-    ports, want, parts = expected(schem, block)
+    ports, want, parts, conn = expected(schem, block)
     subs = subckts(out)
     top = subs.get(block.lower())
     if not check(top is not None, f"{tag}: top subcircuit {block} written"):
         return
 
-    def devs_caps(sc):
+    def devs_caps(sc, nets=None):
         devs, caps = {}, {}
         for t in sc[1]:
             if t[0][0].lower() == "x":
                 devs[t[0].lower()] = mult(t, ("m",))
             elif t[0][0].lower() == "c":
                 caps[t[0].lower()] = num(t[3])
+                if nets is not None:
+                    nets[t[0].lower()] = (t[1].lower(), t[2].lower())
         return devs, caps
 
     check(top[0] == ports, f"{tag}: top ports in the schematic's order ({' '.join(top[0])})")
-    tdevs, tcaps = devs_caps(top)
+    tnets = {}
+    tdevs, tcaps = devs_caps(top, tnets)
     check(tdevs == want, f"{tag}: top has every schematic device with its m*nf ({len(want)} devices)"
           + ("" if tdevs == want else f": got {tdevs}, want {want}"))
     placed, split, halves_ok = 0.0, {}, True
     seen = {c: 0 for c in tcaps}
+    # the top nets some part sees (its ports as its instance names them, its
+    # internal nets by their own names): a cap between two nets no part sees
+    # stays in the top alone (the block's own devices outside its parts)
+    part_nets = set()
     for inst, (sname, pwant) in parts.items():
         sc = subs.get(sname)
         if not check(sc is not None, f"{tag}: part {inst} written as subcircuit {sname}"):
             continue
         check(sc[0] == subckts(schem)[sname][0], f"{tag}: part {sname} ports as the schematic's")
-        pdevs, pcaps = devs_caps(sc)
+        pnets = {}
+        pdevs, pcaps = devs_caps(sc, pnets)
+        m = conn.get(sname, {})
+        part_nets |= {m.get(n, n) for ab in pnets.values() for n in ab} | set(m.values())
         check(pdevs == pwant, f"{tag}: part {sname} has its devices (local names) with m*nf"
               + ("" if pdevs == pwant else f": got {pdevs}, want {pwant}"))
         for name, val in pcaps.items():
@@ -130,16 +142,23 @@ def check_output(out, schem, block, tag):
                 seen[base] += 1
     if parts:
         check(halves_ok, f"{tag}: split halves carry their cap's value")
-        once = all(seen[c] + (c in split) == 1 for c in tcaps)
-        check(once, f"{tag}: every top cap placed in exactly one part or split")
-        tot, parts_tot = sum(tcaps.values()), placed + sum(split.values())
-        check(abs(tot - parts_tot) <= 1e-9 * max(tot, 1e-18),
+        # (the substrate node, which the writer never splits to, counts as unseen)
+        sub = re.search(r"split to the substrate node '([^']*)'", open(out).read())
+        sub = sub.group(1).lower() if sub else "0"
+        alone = {c: v for c, v in tcaps.items() if not seen[c] and c not in split
+                 and not ((set(tnets[c]) - {sub}) & part_nets)}
+        once = all(seen[c] + (c in split) + (c in alone) == 1 for c in tcaps)
+        check(once, f"{tag}: every top cap placed in exactly one part, split, or between nets no part sees")
+        tot = sum(tcaps.values())
+        rest = sum(split.values()) + sum(alone.values())
+        check(abs(tot - placed - rest) <= 1e-9 * max(tot, 1e-18),
               f"{tag}: parasitic C conserved: top {tot * 1e15:.4f} fF = parts {placed * 1e15:.4f}"
-              f" + split {sum(split.values()) * 1e15:.4f} fF ({len(tcaps)} caps, {len(split)} split)")
+              f" + split {sum(split.values()) * 1e15:.4f} + top only {sum(alone.values()) * 1e15:.4f} fF"
+              f" ({len(tcaps)} caps, {len(split)} split, {len(alone)} top only)")
         m = re.search(r"pex_named: (\d+) parasitic caps .* total ([0-9.e+-]+) fF", open(out).read())
-        check(m is not None and int(m.group(1)) == len(split)
-              and abs(float(m.group(2)) - sum(split.values()) * 1e15) < 1e-3,
-              f"{tag}: the writer's split comment agrees")
+        check(m is not None and int(m.group(1)) == len(split) + len(alone)
+              and abs(float(m.group(2)) - rest * 1e15) < 1e-3,
+              f"{tag}: the writer's split comment agrees (no single part sees the split and top-only caps)")
     else:
         check(len(subs) == 1, f"{tag}: flat block, no parts written")
 
