@@ -266,6 +266,9 @@ def plan_clocks(tim, n_last, rotation="taps"):
             add("h" + hld, "B", k)
             add("v" + hld, "B", k, lead)
         return plan
+    # vb high at t = 0 (branch b's top plates at the virtual grounds for the
+    # operating point), falling at once
+    plan["vb"] = [(-math.inf, 0.0)]
     # az in phase A of the periods in which the OTA holds no branch (n = 0, 1
     # mod 5); a branch holds from phase B of the period after its sampling to
     # the end of phase B three periods later without a break (taps 1-4), and

@@ -120,18 +120,9 @@ Einn inn vcm xd 0 -0.5
 * the next stage's load (design c_l), a MiM per side
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
-* DC definition, bench only: branch b floats at t = 0 (below); the
+* DC definition, bench only: branch b floats at t = 0 (plates at vcm); the
 * SC CMFB's steady-state charge through a servo behind 1 GH (open above ~10 Hz)
-* the idle branch b: bottom plates at vcm (.ic), top plates at the virtual
-* grounds' level, where a hold leaves them, through bench switches that
-* open 1 ps into the run (at vcm, 0.07-0.15 V off, the top plates' coupling
-* to branch a moved a's charge between its sampling and its hold: 0.3 mV
-* of output offset on the C-extracted block)
-.ic v(x1.lpb)=\{vcm\} v(x1.lnb)=\{vcm\}
-Vbic bic 0 PULSE(1 0 0 1p 1p 1 2)
-Sbicp x1.rpb x1.xn bic 0 swic
-Sbicn x1.rnb x1.xp bic 0 swic
-.model swic sw vt=0.5 vh=0 ron=1k roff=1e15
+.ic v(x1.lpb)=\{vcm\} v(x1.rpb)=\{vcm\} v(x1.lnb)=\{vcm\} v(x1.rnb)=\{vcm\}
 * the operating point near the intended one (at one mismatch sample of the
 * C-extracted block source stepping found the OTA's inputs at 2.07 V)
 .nodeset v(x1.xp)=\{vcm\} v(x1.xn)=\{vcm\} v(outp)=\{vcm\} v(outn)=\{vcm\}
@@ -140,7 +131,9 @@ Lsv CACE\{n_vcmfb\} vf 1e9
 * KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
 * first steps at some corners (timestep too small at the OTA's tail,
 * docs/FINDINGS.md F14); KLU runs them, ~30% faster
-.option noopiter gminsteps=0 klu
+* operating point: gmin stepping, then source stepping (at ff -40 C 3.6 V
+* source stepping alone failed on the C-extracted block)
+.option noopiter klu
 .control
 set num_threads=1
 set numdgt=12

@@ -87,7 +87,8 @@ Vva0 va va1 PULSE(\{vdd\} 0 \{t_phase-t_nonoverlap-t_edge-t_break_lead\} \{t_edg
 Vva1 va1 0 PULSE(0 \{vdd\} \{1*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw-t_break_lead\} \{rot\})
 Vsb sb 0 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
 Vhb5 hb 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vvb0 vb vb5 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vvbi vb vbi PULSE(\{vdd\} 0 0 \{t_edge\} \{t_edge\} \{1000*t_phase\} \{2000*t_phase\})
+Vvb0 vbi vb5 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 Vvb5 vb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 * complements: vdd - x, edges aligned
 Eazb azb 0 vdd az 1
@@ -109,18 +110,14 @@ Son outn vcm azx 0 swbench
 * the next stage's load (design c_l), a MiM per side
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
-* DC definition, bench only: branch b floats at t = 0 (below); the
+* DC definition, bench only: branch b floats from t = 0 (below); the
 * SC CMFB's steady-state charge through a servo behind 1 GH (open above ~10 Hz)
-* the idle branch b: bottom plates at vcm (.ic), top plates at the virtual
-* grounds' level, where a hold leaves them, through bench switches that
-* open 1 ps into the run (at vcm, 0.07-0.15 V off, the top plates' coupling
-* to branch a moved a's charge between its sampling and its hold: 0.3 mV
-* of output offset on the C-extracted block)
+* branch b's bottom plates at vcm; its top plates at the virtual grounds'
+* level, where a hold leaves them: vb is high at t = 0 (the operating point,
+* az on) and falls at once (at vcm, 0.07-0.15 V off, the top plates'
+* coupling to branch a moved a's charge between its sampling and its hold:
+* 0.3 mV of output offset on the C-extracted block)
 .ic v(x1.lpb)=\{vcm\} v(x1.lnb)=\{vcm\}
-Vbic bic 0 PULSE(1 0 0 1p 1p 1 2)
-Sbicp x1.rpb x1.xn bic 0 swic
-Sbicn x1.rnb x1.xp bic 0 swic
-.model swic sw vt=0.5 vh=0 ron=1k roff=1e15
 * the operating point near the intended one (at one mismatch sample of the
 * C-extracted block source stepping found the OTA's inputs at 2.07 V)
 .nodeset v(x1.xp)=\{vcm\} v(x1.xn)=\{vcm\} v(outp)=\{vcm\} v(outn)=\{vcm\}
@@ -129,7 +126,9 @@ Lsv CACE\{n_vcmfb\} vf 1e9
 * KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
 * first steps at some corners (timestep too small at the OTA's tail,
 * docs/FINDINGS.md F14); KLU runs them, ~30% faster
-.option noopiter gminsteps=0 klu
+* operating point: gmin stepping, then source stepping (at ff -40 C 3.6 V
+* source stepping alone failed on the C-extracted block)
+.option noopiter klu
 .control
 set num_threads=1
 set numdgt=12

@@ -92,7 +92,8 @@ Vva5 va5 0 PULSE(0 \{vdd\} \{5*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_l
 Vsb sb 0 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
 Vhb1 hb hb5 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw\} \{rot\})
 Vhb5 hb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw\} \{rot\})
-Vvb0 vb vb1 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
+Vvbi vb vbi PULSE(\{vdd\} 0 0 \{t_edge\} \{t_edge\} \{far\} \{2*far\})
+Vvb0 vbi vb1 PULSE(0 \{vdd\} \{5*tp\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 Vvb1 vb1 vb5 PULSE(0 \{vdd\} \{6*tp+t_phase\} \{t_edge\} \{t_edge\} \{3*tp+pw-t_break_lead\} \{rot\})
 Vvb5 vb5 0 PULSE(0 \{vdd\} \{0*tp+t_phase\} \{t_edge\} \{t_edge\} \{pw-t_break_lead\} \{rot\})
 * complements: vdd - x, edges aligned
@@ -131,30 +132,27 @@ Vinn inn 0 PWL(0 \{vcm-x0/2\} \{1*tp+ts\} \{vcm-x0/2\} \{1*tp+te\} \{vcm-x1/2\} 
 * the next stage's load (design c_l), a MiM per side
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=\{cl_w\} L=\{cl_w\} MF=1 m=1
-* DC definition, bench only: branch b floats at t = 0 (below) holding no
+* DC definition, bench only: branch b floats from t = 0 (below) holding no
 * charge (it holds ~0 in phase B of period 0, an output not judged).
 * The SC CMFB's steady-state charge: a servo through 1 GH sets vcmfb so
 * that the output CM is vcm at the operating point (open above ~10 Hz)
-* the idle branch b: bottom plates at vcm (.ic), top plates at the virtual
-* grounds' level, where a hold leaves them, through bench switches that
-* open 1 ps into the run (at vcm, 0.07-0.15 V off, the top plates' coupling
-* to branch a moved a's charge between its sampling and its hold: 0.3 mV
-* of output offset on the C-extracted block)
+* branch b's bottom plates at vcm; its top plates at the virtual grounds'
+* level, where a hold leaves them: vb is high at t = 0 (the operating point,
+* az on) and falls at once (at vcm, 0.07-0.15 V off, the top plates'
+* coupling to branch a moved a's charge between its sampling and its hold:
+* 0.3 mV of output offset on the C-extracted block)
 .ic v(x1.lpb)=\{vcm\} v(x1.lnb)=\{vcm\}
-Vbic bic 0 PULSE(1 0 0 1p 1p 1 2)
-Sbicp x1.rpb x1.xn bic 0 swic
-Sbicn x1.rnb x1.xp bic 0 swic
-.model swic sw vt=0.5 vh=0 ron=1k roff=1e15
 * the operating point near the intended one (at one mismatch sample of the
 * C-extracted block source stepping found the OTA's inputs at 2.07 V)
 .nodeset v(x1.xp)=\{vcm\} v(x1.xn)=\{vcm\} v(outp)=\{vcm\} v(outn)=\{vcm\}
 Bf vf 0 V=\{1.0 + 100*((v(outp)+v(outn))/2 - v(vcm))\}
 Lsv CACE\{n_vcmfb\} vf 1e9
-* operating point by source stepping (as the ota benches)
+* operating point: gmin stepping, then source stepping (at ff -40 C 3.6 V
+* source stepping alone failed on the C-extracted block)
 * KLU: with Sparse 1.3 the transient on the C-extracted block stops in its
 * first steps at some corners (timestep too small at the OTA's tail,
 * docs/FINDINGS.md F14); KLU runs them, ~30% faster
-.option noopiter gminsteps=0 klu
+.option noopiter klu
 .control
 set num_threads=1
 set numdgt=12
