@@ -179,5 +179,8 @@ workaround and its entry here leave together.
   every corner; looser `abstol`/`vntol` ran but moved the gain error by 30%.
 - **Workaround.** The adb benches solve with KLU (`.option klu`): all four
   decks ran, ~30% faster than Sparse, the gain error within the solvers'
-  scatter of each other (+-50 ppm of its -500 .. -650 ppm).
+  scatter of each other (+-50 ppm of its -500 .. -650 ppm). With KLU, an
+  ideal switch (S, roff 1e15) or a switched B-source on a floating plate
+  made the transient ~100x slower (Sparse did not): the benches set the idle
+  branch's plates through its own clock instead.
 - **Gone when.** Not tested: KLU is right either way.

@@ -145,12 +145,15 @@ side by side, are in the generated datasheet, docs/adb.md;
 `tests/adb_checks.py` holds every figure to an estimate made another way.
 
 Bench conditions that matter at the ppm and uV level:
-- The idle branch b starts with its top plates at the virtual grounds' level
-  (bench switches opening at 1 ps), where a hold leaves them; at vcm (0.07-
-  0.15 V off) the two branches' top-plate coupling moved branch a's charge
-  between its sampling and its hold: 0.3 mV of offset on the extracted block.
-- `.nodeset` of the virtual grounds and outputs at vcm: at one mismatch
-  sample of the extracted block source stepping found the OTA's inputs at 2.07 V.
+- The idle branch b starts with its top plates at the virtual grounds' level,
+  where a hold leaves them (vb high for the operating point, falling at t =
+  0; bench switches did the same but slowed KLU 100x); at vcm (0.07-0.15 V
+  off) the two branches' top-plate coupling moved branch a's charge between
+  its sampling and its hold: 0.3 mV of offset on the extracted block.
+- The operating point: `.nodeset` of the virtual grounds and outputs at vcm,
+  gmin stepping, then source stepping (source stepping alone found the OTA's
+  inputs at 2.07 V at one mismatch sample of the extracted block, and failed
+  at ff -40 C 3.6 V in the linearity bench).
 - KLU solves the transients (FINDINGS F14).
 
 Gain (`tran.sch`, a 12-sample pseudo-random held sequence through the real
