@@ -16,8 +16,9 @@ outside:
             313 of 247 ppm, docs/adb_design.md)                      [0.6, 1.6]
   noaz      offset without autozero (3 sigma) vs the ota's input offset
             (offset_mc.vos_3sigma_mV) at the same corner: gamma = 1/(1+mu),
-            times the hold's 1 + Cp/C for the virtual ground's parasitic
-            (~1.3-1.5)                                             [0.8, 2.0]
+            times the hold's 1 + Cp/C, the virtual ground's parasitic and
+            the hold capacitor as the noise bench measures them on the same
+            netlist (1.38 schematic, 1.51 extracted)              [0.8, 1.6]
   current   mean supply current vs the ota's op.idd at the same corner:
             the switches draw nothing from vdd                   [0.97, 1.03]
   thd, hd3  THD and HD3 (dB; the DFT of the held outputs in the deck) vs a
@@ -25,9 +26,14 @@ outside:
             (the deck's side file), its harmonics in closed form for
             x = vfs sin: F = a1 A + 3/4 a3 A^3 + 5/8 a5 A^5, H2 = a2 A^2/2 +
             a4 A^4/2, H3 = a3 A^3/4 + 5/16 a5 A^5, H4 = a4 A^4/8, H5 =
-            a5 A^5/16 (A = vfs): harmonic amplitude within +/-3 dB [0.71, 1.41]
+            a5 A^5/16 (A = vfs), each added in power to what the pairs'
+            residual off the quintic puts in its bin (the neighbouring
+            samples' share; on the extracted block 10-100 uV, more than the
+            bow at the low-distortion corners): amplitude within +/-3 dB
+            [0.71, 1.41]
   inl       INL vs the largest distance of the fitted polynomial from its
-            own least-squares line over the held levels              [0.6, 1.6]
+            own least-squares line over the held levels, added in power to
+            the level means' largest distance from the polynomial   [0.6, 1.6]
   noise     output noise (rms) vs sqrt(2kT(C + Cp)/C^2 + vh^2): the
             equipartition of a resistive sampling loop over the hold
             capacitor C (kit MiM at the corner's R/C, not the bench's) and
@@ -95,28 +101,40 @@ def held_pairs(build, src):
     return out
 
 
-def poly_estimate(x, y, vfs):
-    """(THD dB, HD3 dB, INL V, cubic-only HD3 dB) from least-squares
-    polynomials of y over x, in closed form (no DFT)"""
+def poly_estimate(x, y, vfs, k):
+    """(THD dB, HD3 dB, INL V, cubic-only HD3 dB) of the held pairs: the
+    static bow in closed form from a least-squares quintic of y over x, plus
+    what the pairs leave off it (the neighbouring samples' share, the
+    extracted block's scatter), taken apart: the residual's DFT at each
+    harmonic's bin (x_j = vfs sin(2 pi k j / n), j in sample order) added in
+    power to the quintic's harmonic, and the residual of the level means
+    added in power to the quintic's own INL"""
     a = np.polynomial.polynomial.polyfit(x, y, 5)
     A = vfs
     f = a[1] * A + 0.75 * a[3] * A ** 3 + 0.625 * a[5] * A ** 5
     h = [a[2] * A ** 2 / 2 + a[4] * A ** 4 / 2, a[3] * A ** 3 / 4 + 5 * a[5] * A ** 5 / 16,
          a[4] * A ** 4 / 8, a[5] * A ** 5 / 16]
-    thd = 10 * math.log10(sum(v * v for v in h) / f ** 2)
-    hd3 = 20 * math.log10(abs(h[1] / f))
-    # INL of the polynomial itself: its distance from its least-squares line
-    # at the held levels (the sine's weighting, as the deck's)
     p = np.polynomial.polynomial.polyval(x, a)
+    r = y - p
+    ph = 2 * math.pi * k * np.arange(len(x)) / len(x)
+    rh = [2 * abs(np.mean(r * np.exp(-1j * hh * ph))) for hh in range(2, 6)]
+    hs = [math.hypot(hp, hr) for hp, hr in zip(h, rh)]
+    thd = 10 * math.log10(sum(v * v for v in hs) / f ** 2)
+    hd3 = 20 * math.log10(hs[1] / abs(f))
+    # INL of the polynomial itself: its distance from its least-squares line
+    # at the held levels (the sine's weighting, as the deck's); the level
+    # means' distance from the polynomial
     line = np.polyfit(x, p, 1)
-    inl = float(np.max(np.abs(p - np.polyval(line, x))))
+    inl_p = float(np.max(np.abs(p - np.polyval(line, x))))
+    lm = np.array([np.mean(r[np.abs(x - xi) < 1e-6]) for xi in x])
+    inl = math.hypot(inl_p, float(np.max(np.abs(lm))))
     a3 = np.polynomial.polynomial.polyfit(x, y, 3)
     return thd, hd3, inl, 20 * math.log10(abs(a3[3] * A ** 2 / (4 * a3[1])))
 
 
-def lin_estimates(held, vfs):
+def lin_estimates(held, vfs, k):
     """{(dev, temp, vdd): poly_estimate} of every corner with held pairs"""
-    return {k: poly_estimate(x, y, vfs) for k, (x, y) in held.items()}
+    return {key_: poly_estimate(x, y, vfs, k) for key_, (x, y) in held.items()}
 
 
 # the top plate's charge term of the gain error in units of 1/A (docstring)
@@ -162,6 +180,16 @@ def mim_cap(w, l, rc):
     return _MIM[(w, l, rc)]
 
 
+def noaz_estimates(res, ota):
+    """{(dev, temp, vdd): the ota's input offset (3 sigma, mV) x (1 + Cp/C)}
+    with Cp and C the noise bench's (cp_fF, c_fF) at the same device and
+    temperature: without the autozero the branch stores vin - vcm and the
+    hold puts the OTA's offset on C and the virtual ground's Cp"""
+    vos = by_corner(ota, "offset_mc.vos_3sigma_mV")
+    cp, c = by_corner(res, "noise.cp_fF"), by_corner(res, "noise.c_fF")
+    return {k: v * (1 + cp[k] / c[k]) for k, v in vos.items() if k in cp and k in c}
+
+
 def per_corner(out, name, byid, rid, est, missing, compare):
     """append compare(value, estimate, where) for every corner of result
     `rid`, its estimate est[(dev, temp, vdd)]; a missing row or estimate is
@@ -196,11 +224,11 @@ def checks(res, ota, design, spec, lin=None):
                               f"{c['pvt']} @ {c['vdd']} V (-(1 + K_Q)/A, A {a:.0f} from {src})"))
     # offset without autozero vs the ota's input offset; supply current vs
     # the ota's operating point (the switches draw nothing)
-    for name, rid, ref, oref, lo, hi in (
-            ("noaz", "offset_mc.offset_noaz_3sigma_mV", "ota vos 3 sigma", "offset_mc.vos_3sigma_mV", 0.8, 2.0),
-            ("current", "tran.idd_uA", "ota op.idd", "op.idd", 0.97, 1.03)):
-        per_corner(out, name, byid, rid, by_corner(ota, oref), f"no {oref} of the ota",
-                   lambda v, x, where, name=name, lo=lo, hi=hi, ref=ref: within(name, v, x, lo, hi, f"{where} ({ref})"))
+    per_corner(out, "noaz", byid, "offset_mc.offset_noaz_3sigma_mV", noaz_estimates(res, ota),
+               "no ota offset_mc.vos_3sigma_mV or bench cp_fF/c_fF",
+               lambda v, x, where: within("noaz", v, x, 0.8, 1.6, f"{where} (ota vos 3 sigma x (1 + Cp/C))"))
+    per_corner(out, "current", byid, "tran.idd_uA", by_corner(ota, "op.idd"), "no op.idd of the ota",
+               lambda v, x, where: within("current", v, x, 0.97, 1.03, f"{where} (ota op.idd)"))
     # the linearity bench's DFT against the polynomial fit, harmonic
     # amplitudes compared (10^(dB/20)); the INL against the polynomial's own
     lin = lin or {}
@@ -208,11 +236,11 @@ def checks(res, ota, design, spec, lin=None):
                                  ("hd3", "linearity.hd3_dB", 1, 0.71, 1.41),
                                  ("inl", "linearity.inl_uV", 2, 0.6, 1.6)):
         if name == "inl":
-            cmp = lambda v, x, where: within("inl", v, x[2] * 1e6, 0.6, 1.6, f"{where} (quintic fit's INL, uV)")
+            cmp = lambda v, x, where: within("inl", v, x[2] * 1e6, 0.6, 1.6, f"{where} (the quintic's INL rss the level means' residual, uV)")
         else:
             cmp = lambda v, x, where, name=name, i=i, lo=lo, hi=hi: within(
                 name, 10 ** (v / 20), 10 ** (x[i] / 20), lo, hi,
-                f"{where} (amplitude of {v:.2f} dB vs the quintic fit's {x[i]:.2f} dB)")
+                f"{where} (amplitude of {v:.2f} dB vs the quintic's rss the residual's {x[i]:.2f} dB)")
         per_corner(out, name, byid, rid, lin, "no held pairs of the linearity bench", cmp)
     # output noise vs equipartition + the ota's hold noise
     est = noise_estimates(res, ota, design)
@@ -299,7 +327,7 @@ def main():
     res = json.load(open(os.path.join(build, "results", f"adb.{src}.json")))
     ota_f = os.path.join(build, "results", "ota.schematic.json")
     ota = json.load(open(ota_f)) if os.path.isfile(ota_f) else []
-    lin = lin_estimates(held_pairs(build, src), spec["operating"]["vfs"])
+    lin = lin_estimates(held_pairs(build, src), spec["operating"]["vfs"], spec["operating"]["lin_k"])
     for ok, what in checks(res, ota, design, spec, lin):
         check(ok, what)
     report(res, ota)
