@@ -269,13 +269,29 @@ alter @gnsazn[gain] = g
 noise v(p) vinp dec CACE\{noise_ppd\} $fl $fh 1
 let tot = onoise_total^2
 let ben = onoise_total_rnsip^2 + onoise_total_rnsvp^2 + onoise_total_rnsazp^2 + onoise_total_rnsin^2 + onoise_total_rnsvn^2 + onoise_total_rnsazn^2
-let sw = onoise_total.m.x1.xsipa.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.x1.xsvpa.msky130_fd_pr__nfet_g5v0d10v5^2
-let sw = sw + onoise_total.m.x1.xsazp.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.x1.xsina.msky130_fd_pr__nfet_g5v0d10v5^2
-let sw = sw + onoise_total.m.x1.xsvna.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.x1.xsazn.msky130_fd_pr__nfet_g5v0d10v5^2
+* the switches' model noise (a term that comes back NaN is a switch whose
+* integrated model channel noise went below zero, BSIM4v5 tnoimod=1 at ff
+* and sf 27 C 3.6 V: it counts as none; a missing vector leaves t at -1 and
+* the result unset, FINDINGS F13)
+let sw = 0
+let swbad = 0
+foreach dv xsipa xsvpa xsazp xsina xsvna xsazn
+  let t = -1
+  let t = onoise_total.m.x1.\{$dv\}.msky130_fd_pr__nfet_g5v0d10v5^2
+  if t >= 0
+    let sw = sw + t
+  else
+    if t < 0
+      let swbad = 1
+    end
+  end
+end
 let smod = tot - ben
 let sphy = smod - sw + ben
 set smod = $&smod
-set sphy = $&sphy
+if swbad = 0
+  set sphy = $&sphy
+end
 set sben = $&ben
 set ssw = $&sw
 * the bench sources' spectrum, for the transient's held sources: their
@@ -327,12 +343,26 @@ alter @gnsvn[gain] = g
 noise v(outp,outn) vinp dec CACE\{noise_ppd\} $fl $fh 1
 let tot = onoise_total^2
 let ben = onoise_total_rnsop^2 + onoise_total_rnsvp^2 + onoise_total_rnson^2 + onoise_total_rnsvn^2
-let sw = onoise_total.m.x1.xsopa.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.x1.xsvpa.msky130_fd_pr__nfet_g5v0d10v5^2
-let sw = sw + onoise_total.m.x1.xsona.msky130_fd_pr__nfet_g5v0d10v5^2 + onoise_total.m.x1.xsvna.msky130_fd_pr__nfet_g5v0d10v5^2
+* (NaN and missing terms as in the sampling configuration)
+let sw = 0
+let swbad = 0
+foreach dv xsopa xsvpa xsona xsvna
+  let t = -1
+  let t = onoise_total.m.x1.\{$dv\}.msky130_fd_pr__nfet_g5v0d10v5^2
+  if t >= 0
+    let sw = sw + t
+  else
+    if t < 0
+      let swbad = 1
+    end
+  end
+end
 let hmod = tot - ben
 let hphy = hmod - sw + ben
 set hmod = $&hmod
-set hphy = $&hphy
+if swbad = 0
+  set hphy = $&hphy
+end
 * (5) transient: white sources on the sampling switches, density 4kT/R of
 * each (2 na^2 ktc_step = 4kT/R), fixed seed set before reset (FINDINGS F2);
 * nsamp periods, each period's output read t_bp before the break switch va
