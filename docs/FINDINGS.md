@@ -164,6 +164,15 @@ workaround and its entry here leave together.
 - **Workaround.** The adb noise bench names each vector it sums and writes
   its data file only when every value it reports was made (`$?var`), so a
   missing vector leaves the result empty (a failure), never shifted.
+- **Seen, too.** At ff and sf 27 C, 3.6 V (the full form) every switch's
+  `onoise_total.m...` comes back NaN in the sampling and the hold
+  configurations while the total is finite: the switch's integrated
+  BSIM4v5 channel noise (tnoimod=1, F1) went below zero; the NaN made the
+  physical figure NaN and the data file lost two values.
+- **Workaround, too.** The bench adds the switches' terms one by one: a NaN
+  term counts as none (the model gives that switch no noise), a missing
+  vector (t left at -1) leaves the physical figure unset, so the result is
+  empty, never shifted.
 - **Gone when.** Not tested.
 
 
