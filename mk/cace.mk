@@ -5,7 +5,7 @@
 #   make cace-<source> [MODE=ci]        every block whose spec runs on <source> (schematic, pex, rcx)
 #   make cace-<block>-<source> [MODE=ci]  one block on one source
 #   make corners                        measured corner report -> $(BUILD)/corners/report.json
-# CACE_JOBS (parallel ngspice runs) defaults to min(3, nproc); CACE_PARAMS='settling ktc' runs a subset
+# CACE_JOBS (parallel ngspice runs) defaults to min(6, nproc) (a CI-form bench has six corners: one batch); CACE_PARAMS='settling ktc' runs a subset
 # (rows not run are exported as pass=false); CACE_COND overrides a condition (planted faults).
 # Results: $(BUILD)/results/<block>.<source>.json; runs in $(BUILD)/cace/<block>/runs/<source>.
 # A spec failure still exports, then the target fails. rcx runs only the rows the block's
@@ -15,7 +15,7 @@ BUILD        ?= build
 VENV         ?= $(BUILD)/venv
 MODE         ?= full
 CACE_VERSION ?= 2.13.0
-CACE_JOBS    ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 3 ] && n=3; echo $$n)
+CACE_JOBS    ?= $(shell n=$$(nproc 2>/dev/null || echo 2); [ $$n -gt 6 ] && n=6; echo $$n)
 # PDK_ROOT comes from the environment (no kit there: nokit)
 PDK          ?= sky130A
 LAYOUT_DIR   ?= $(BUILD)/layout

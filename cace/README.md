@@ -13,7 +13,7 @@ Every run goes through `scripts/cace_datasheet.py`, which fills the committed da
 `MODE=full` (default) or `MODE=ci`) and writes the PVT include of every corner used
 (`scripts/corners.py`: device corner file x R/C corner x temperature, named like `fs_hh_125`).
 `slowest`/`fastest` in the spec come from the measured corner report (`make corners`).
-`CACE_JOBS` (default min(3, nproc)) bounds the parallel ngspice runs, `CACE_PARAMS='settling ktc'`
+`CACE_JOBS` (default min(6, nproc)) bounds the parallel ngspice runs, `CACE_PARAMS='settling ktc'`
 runs a subset (rows not run export as pass=false), `CACE_COND='ktc.noise_pscale=0.5'` overrides
 a condition (planted faults).
 
